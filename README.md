@@ -1,0 +1,38 @@
+# Biscal
+
+Biscal is the 6-bit asynchronous SAR back end of a SAR-assisted cyclic ADC, and the library of layout primitives it is built from, on the SKY130 1.8 V devices. The back end samples the cyclic stage's residue on a top-plate-sampled CDAC and resolves it with a diode-loaded preamplifier and a StrongARM latch. Every device size comes from one sizing script, every layout from a Magic Tcl generator, and every cell is signed off after extraction over corners and mismatch.
+
+The library currently holds the sizing script and two primitives:
+
+| Cell | Content |
+|---|---|
+| `pair_cc` | cross-coupled nfet_01v8 differential pair, fingers common-centroid (ABBA over BAAB), dummy fingers at both row ends, inside a substrate guard ring |
+| `guard_ring` | closed p+ substrate tap ring around any box |
+
+The rest of the back end (CDAC, comparator, top cell, views and register file) is listed as unbuilt in `signoff/pending`. The reference manual is in `doc/`.
+
+## Tools
+
+- ngspice (one thread per run)
+- Magic with the sky130A tech files
+- netgen
+- KLayout
+- the sky130A kit under `PDK_ROOT` (default `/opt/pdk`)
+- Tcl 8.6 with tcllib
+- `signoff`, the sign-off command installed on the machine
+
+`.ci/run` installs what it can from Debian's packages and stops with a message when a tool is still missing.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make` | sizes the devices (`build/sizes.tcl`), fails when a committed netlist differs from the sizing, and builds every layout into `build/mag` and `build/gds` |
+| `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), then `signoff run signoff/sar_backend.toml` |
+| `make sizes` | rewrites the sizes in the hand-written netlists in place |
+
+The test command is `make check`.
+
+## Sign-off
+
+`signoff run signoff/sar_backend.toml` is the project's sign-off. Its configuration includes the locked specification `signoff/sar_backend.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`, which holds every figure not yet met and every row, cell, bench and fault of the specification not yet built, each with its reason. CI prints that list on every run.
