@@ -275,4 +275,78 @@ test netlist-2 {instance without a length} {
     sizing_error {size::rewrite_netlist "xa1 da ga s vss sky130_fd_pr__nfet_01v8 w=1" {sky130_fd_pr__nfet_01v8 {w 5 l 1}}}
 } {instance line has no l: xa1 da ga s vss sky130_fd_pr__nfet_01v8 w=5}
 
+proc fake_root {name text} {
+    set top [makeDirectory $name]
+    file mkdir [file join $top netlist]
+    set handle [open [file join $top netlist pair_cc.spice] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $top
+}
+
+proc pair_netlist {w l active dummies} {
+    set lines [list "* pair" ".subckt pair_cc da db ga gb s vss"]
+    foreach side {a b} {
+        for {set k 1} {$k <= $active} {incr k} {
+            lappend lines "x$side$k d$side g$side s vss sky130_fd_pr__nfet_01v8 w=$w l=$l"
+        }
+    }
+    for {set k 1} {$k <= $dummies} {incr k} {
+        lappend lines "xd$k s vss vss vss sky130_fd_pr__nfet_01v8 w=$w l=$l"
+    }
+    lappend lines ".ends" ""
+    return [join $lines \n]
+}
+
+set sized {pair {wf 5.35 l 0.35 fingers 8}}
+
+test netlist-3 {committed netlist equal to the sizing} -setup {
+    set saved $size::root
+    set size::root [fake_root equal [pair_netlist 5.35 0.35 8 4]]
+} -body {
+    size::update_netlists $sized check
+} -cleanup {
+    set size::root $saved
+} -result {}
+
+test netlist-4 {committed netlist differs from the sizing} -setup {
+    set saved $size::root
+    set size::root [fake_root differs [pair_netlist 5.3 0.35 8 4]]
+} -body {
+    sizing_error {size::update_netlists $sized check}
+} -cleanup {
+    set size::root $saved
+} -result {netlists differ from the sizing, run tclsh sizing/size.tcl: netlist/pair_cc.spice}
+
+test netlist-5 {netlist with a finger missing} -setup {
+    set saved $size::root
+    set size::root [fake_root short [pair_netlist 5.35 0.35 7 4]]
+} -body {
+    sizing_error {size::update_netlists $sized check}
+} -cleanup {
+    set size::root $saved
+} -result {netlist/pair_cc.spice has 7 instances matching ^xa, the sizing gives 8}
+
+test netlist-6 {sizes written in place} -setup {
+    set saved $size::root
+    set size::root [fake_root write [pair_netlist 5.3 0.5 8 4]]
+} -body {
+    size::update_netlists $sized write
+    set handle [open [file join $size::root netlist pair_cc.spice]]
+    set text [read $handle]
+    close $handle
+    expr {$text eq [pair_netlist 5.35 0.35 8 4]}
+} -cleanup {
+    set size::root $saved
+} -output "updated netlist/pair_cc.spice\n" -result 1
+
+test netlist-7 {missing netlist} -setup {
+    set saved $size::root
+    set size::root [makeDirectory empty]
+} -body {
+    string match "netlist *pair_cc.spice cannot be read" [sizing_error {size::update_netlists $sized check}]
+} -cleanup {
+    set size::root $saved
+} -result 1
+
 cleanupTests

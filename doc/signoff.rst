@@ -1,0 +1,59 @@
+Sign-off
+========
+
+The library is signed off by the ``signoff`` command installed on the
+machine, configured in ``signoff/sar_backend.toml``. That file includes the
+locked specification ``signoff/sar_backend.limits.toml``, which is kept equal
+to the project's lock and is never edited here. The kind is ``analog`` and the
+kit ``sky130``.
+
+.. code-block:: sh
+
+   signoff run signoff/sar_backend.toml
+
+Each listed cell is checked for DRC (the kit's KLayout deck and Magic's full
+rules), LVS against its hand-written netlist (Magic extraction and netgen),
+and extraction of the netlist with parasitics that the benches simulate.
+Every ngspice run of the sign-off uses one thread. The results are written to
+``build/signoff/sar_backend/report.json``.
+
+Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means
+that every failing item is on the pending list.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - R, C
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 °C
+     - nominal
+   * - ss
+     - ss
+     - 1.62 V
+     - 125 °C
+     - high
+   * - ff
+     - ff
+     - 1.98 V
+     - −40 °C
+     - low
+
+Pending list
+------------
+
+``signoff/pending`` holds every figure not yet met and every row, cell,
+bench, fault and view of the specification that is not built yet, one row
+each with its reason. Rows with keys ``sar_backend:...`` are judged by the
+command. Rows with keys ``unbuilt:...`` name parts that the command does not
+judge. Locked rows may be dropped or narrowed as parts are built, and the only
+rows that may be added are those whose reason starts with ``tool:``. CI
+prints the list on every run. No release is cut while it holds a row.

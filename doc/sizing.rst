@@ -1,0 +1,166 @@
+Sizing
+======
+
+Every device size of the library comes from ``sizing/size.tcl``. The script
+reads the kit's facts from the model files under ``PDK_ROOT``, characterises
+the devices it cannot size from those facts alone with short ngspice runs,
+closes each budget of the design, and stops with an error when one does not
+close. It writes the sizes into the hand-written netlists in place and into
+``build/sizes.tcl`` for the layout generators.
+
+.. code-block:: sh
+
+   tclsh sizing/size.tcl            # rewrite netlist/*.spice in place
+   tclsh sizing/size.tcl -check 1   # as run by make: fail if a netlist differs
+
+Only sky130A is accepted. The ngspice runs use the kit's combined models at
+tt, 27 °C for the nfet characterisation and at the three specification
+corners for the sampling gate, one thread each, and land in
+``build/sizing/``. The report of the last run is ``build/sizing/report.txt``.
+
+Kit facts
+---------
+
+The following are read from ``libs.tech/combined/continuous``, never retyped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fact
+     - Source
+     - Value in sky130A
+   * - threshold mismatch A of nfet_01v8, nfet_01v8_lvt, pfet_01v8,
+       pfet_01v8_lvt
+     - ``sw_mm_vth0_*`` in ``models_global.spice``
+     - 3.356, 5.456, 5.856, 10.89 mV·µm
+   * - geometry factor f(W, L) of nfet_01v8
+     - the ``delvto`` expression of the nfet_01v8 subcircuit
+     - 1.54 at W = 5 µm, L = 0.15 µm, and 1.22 at W = 5.35 µm, L = 0.35 µm
+   * - gate oxide and overlap capacitance of nfet_01v8
+     - ``toxe`` and ``cgso`` of the same subcircuit
+     - 4.148 nm, 0.245 fF/µm
+   * - MIM area density and edge bias at nominal, cap high and cap low
+     - ``sw_cap_mim_ca`` and ``sw_cap_mim_dw`` in ``parameters_cap_*.spice``
+     - 2.00, 2.23, 1.78 fF/µm²; 0.150, 0.245, 0.055 µm
+
+The geometry factor multiplies the threshold mismatch of nfet_01v8 only, and
+is evaluated at the finger width because the extracted netlist holds one
+device per finger. The pfet mismatch has no geometry factor. A MIM square of
+side s has C = ca·(s + dw)².
+
+Offset budget
+-------------
+
+The comparator's input-referred offset is held to σ ≤ 2.1 mV by four
+contributors, each sized to its share. A pair of devices of total gate area
+W·L has σ(ΔVth) = √2·A·f/√(W·L).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - Share
+     - Referred to the input by
+   * - preamplifier input pair
+     - 1.5 mV
+     - 1
+   * - preamplifier loads
+     - 0.9 mV
+     - gm2/gm1
+   * - latch input pair (pfet_01v8)
+     - 1.0 mV
+     - the preamplifier gain
+   * - latch regenerative pair (nfet_01v8)
+     - 0.6 mV
+     - the preamplifier gain times a latch gain of 4
+
+The latch gain of 4 is a first estimate, to be replaced by the simulated
+value when the comparator is built. The loads, the latch pair and the
+regenerative pair are first estimates in the same sense.
+
+Preamplifier
+------------
+
+After each DAC move the preamplifier output must settle from about 0.35 V to
+a quarter LSB times its gain inside the 0.75 ns window, which sets the time
+constant. With 95 fF of load the time constant gives gm2 of the diode loads,
+and a load gm/Id of 9 V⁻¹ gives the tail current. The input pair's finger
+width follows from the offset share for each gate length in
+{0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0} µm, with eight fingers per device
+(two where the finger would exceed 6 µm), and the length with the highest
+gm1 per unit of input capacitance is chosen. Gain, settling and tail current
+are iterated together.
+
+The hand model is the charge-based EKV interpolation. Its slope factor n and
+specific current per square are fitted at each length from an ngspice sweep
+of a 10 µm device with its source at 0.3 V and drain at 0.65 V. Then
+
+- IC = Id / (Ispec·W/L), gm = Id·2 / (n·Ut·(1 + √(1 + 4·IC)))
+- Vdsat = 2·Ut·√IC + 2·Ut/n
+- Cgs = Cox·W·L·qs·(2·qs + 3) / (3·(qs + 1)²) + cgso·W, with
+  qs = (√(1 + 4·IC) − 1)/2
+
+The input capacitance seen by the DAC is Cgs + Cgd·(1 + gm1/gm2).
+
+Capacitor array and reference
+-----------------------------
+
+The top-plate parasitic Cp is the sum of the comparator's input
+capacitance, the off capacitance of the sampling gate (from an ngspice AC
+run) and 10 fF of wiring. The gain 32·C0/(32·C0 + Cp) is evaluated at cap
+high with Cp 15 % low (slow devices) and at cap low with Cp 15 % high (fast
+devices), relative to the nominal gain. C0 is the smallest square, on a
+0.25 µm grid from 2 µm, whose larger of the two errors is within ±2 %.
+
+With vrefn at vss, vrefp = 0.6 V·(32·C0 + Cp)/(32·C0) gives the 1.2 Vpp
+differential full scale at nominal capacitance.
+
+Sampling gate
+-------------
+
+The gate must settle a 0.6 V step to a quarter LSB within the 8 ns of
+sampling, so τ ≤ 8 ns / ln(0.6 V / 4.69 mV) = 1.65 ns on 32 C0 at cap high
+plus Cp. The resistance limit is the smaller of that and 1.2 kΩ. The
+resistance of an nfet_01v8_lvt (L = 0.15 µm) and pfet_01v8_lvt
+(L = 0.35 µm, twice as wide) pair is simulated over 0.6 V to 1.2 V in 50 mV
+steps at tt, ss and ff and scaled with width. The nfet width is rounded up
+to 0.5 µm.
+
+Sizes
+-----
+
+The sizes below are those of ``tclsh sizing/size.tcl`` at this revision
+(``build/sizing/report.txt``). The script is deterministic, so every run
+gives the same values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - LSB
+     - 18.75 mV
+   * - input pair, each device
+     - 8 fingers of 5.35 µm, L = 0.35 µm (W = 42.8 µm)
+   * - input pair operating point
+     - 48.9 µA, gm 1.028 mS, IC 0.44, Vdsat 71.9 mV, Cgs 39.0 fF
+   * - preamplifier
+     - gain 2.34, gm2 0.440 mS, τ 0.216 ns, tail 97.8 µA
+   * - offset σ: pair, loads, latch, regenerative pair
+     - 1.498, 0.845, 1.000, 0.600 mV
+   * - offset σ total
+     - 2.078 mV (largest: input pair)
+   * - loads, latch pair, regenerative pair (first estimates)
+     - 14.2/0.5, 25.15/0.5, 10.1/0.15 µm
+   * - unit capacitor
+     - 4.75 µm square, 48.0 fF, 32·C0 = 1.537 pF
+   * - Cp per side
+     - 95.5 fF (comparator 74.0 fF, sampling gate 11.5 fF, wiring 10 fF)
+   * - DAC gain, worst gain error
+     - 0.9415, −1.97 % at cap low
+   * - vrefp
+     - 0.637 V
+   * - sampling gate
+     - nfet_01v8_lvt 7/0.15 µm, pfet_01v8_lvt 14/0.35 µm
+   * - worst Ron
+     - 876 Ω at ss, 0.95 V, against a limit of 879 Ω

@@ -1,0 +1,4 @@
+* p+ substrate guard ring
+
+.subckt guard_ring vss
+.ends

@@ -1,0 +1,4 @@
+* extracted ring
+
+.subckt guard_ring vss
+.ends

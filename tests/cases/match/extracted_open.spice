@@ -1,0 +1,2 @@
+* ring cut short
+.subckt guard_ring vss

@@ -1,0 +1,3 @@
+* another cell
+.subckt pair_cc da db ga gb s vss
+.ends

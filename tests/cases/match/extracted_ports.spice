@@ -1,0 +1,3 @@
+* ring on another net
+.subckt guard_ring vdd
+.ends

@@ -1,0 +1,3 @@
+* ring
+.subckt guard_ring vss
+.ends
