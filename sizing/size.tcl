@@ -87,9 +87,9 @@ proc size::kit_dir {pdk_root kit} {
     return $dir
 }
 
-proc size::read_text {path} {
+proc size::read_text {path {what "model file"}} {
     if {![file readable $path]} {
-        fail "model file $path cannot be read"
+        fail "$what $path cannot be read"
     }
     set handle [open $path]
     set text [read $handle]
@@ -744,7 +744,7 @@ proc size::update_netlists {result mode} {
     dict for {name spec} [netlist_rules $result] {
         lassign $spec rules fingers
         set path [file join $root $name]
-        set text [read_text $path]
+        set text [read_text $path netlist]
         lassign [rewrite_netlist $text $rules] updated counts
         foreach {pattern wanted} $fingers {
             set found [llength [regexp -all -inline -line -nocase "${pattern}\\d+\\s" $text]]
