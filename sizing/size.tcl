@@ -43,6 +43,8 @@ namespace eval size {
     variable gate_ln 0.15
     variable gate_lp 0.35
     variable gate_reference_w 10.0
+    variable hold_reference 1.6e-12
+    variable hold_inputs {0.62 1.18}
 
     # gain error over the capacitor corners
     variable gain_error_limit 0.02
@@ -340,14 +342,26 @@ proc size::dac_gain {units c0 cp} {
     return [expr {$units * $c0 / ($units * $c0 + $cp)}]
 }
 
-# cap high meets the slow devices, whose gate capacitance is low, and cap low the fast
-proc size::gain_errors {facts side cp} {
+# Cap high meets the slow devices, whose gate capacitance is low, and cap low
+# the fast. The sampling gate's channel charge enlarges the held input by
+# injection/(32 C0 + Cp) at each corner; vrefp takes out the nominal part.
+proc size::gain_errors {facts side cp {injection {tt 0.0 ss 0.0 ff 0.0}}} {
     variable active_units
     variable cp_spread
-    set nominal [dac_gain $active_units [unit_cap $facts nom $side] $cp]
-    set high [dac_gain $active_units [unit_cap $facts high $side] [expr {$cp * (1.0 - $cp_spread)}]]
-    set low [dac_gain $active_units [unit_cap $facts low $side] [expr {$cp * (1.0 + $cp_spread)}]]
-    return [dict create high [expr {$high / $nominal - 1.0}] low [expr {$low / $nominal - 1.0}]]
+    set gains {}
+    foreach {corner mim spread} [list tt nom 0.0 ss high [expr {-$cp_spread}] ff low $cp_spread] {
+        set c0 [unit_cap $facts $mim $side]
+        set parasitic [expr {$cp * (1.0 + $spread)}]
+        set sampled [expr {1.0 + [dict get $injection $corner] / ($active_units * $c0 + $parasitic)}]
+        dict set gains $corner [expr {[dac_gain $active_units $c0 $parasitic] / $sampled}]
+    }
+    return [dict create high [expr {[dict get $gains ss] / [dict get $gains tt] - 1.0}] \
+        low [expr {[dict get $gains ff] / [dict get $gains tt] - 1.0}]]
+}
+
+proc size::sampled_gain {facts side cp injection} {
+    variable active_units
+    return [expr {1.0 + [dict get $injection tt] / ($active_units * [unit_cap $facts nom $side] + $cp)}]
 }
 
 proc size::check_gain_error {errors limit} {
@@ -359,13 +373,13 @@ proc size::check_gain_error {errors limit} {
     return [list $corner $error]
 }
 
-proc size::choose_unit {facts cp sides limit} {
+proc size::choose_unit {facts cp sides limit {injection {tt 0.0 ss 0.0 ff 0.0}}} {
     foreach side $sides {
-        if {![catch {check_gain_error [gain_errors $facts $side $cp] $limit}]} {
+        if {![catch {check_gain_error [gain_errors $facts $side $cp $injection] $limit}]} {
             return $side
         }
     }
-    check_gain_error [gain_errors $facts [lindex $sides end] $cp] $limit
+    check_gain_error [gain_errors $facts [lindex $sides end] $cp $injection] $limit
 }
 
 # sampling gate
@@ -433,6 +447,8 @@ proc size::gate_deck {corner} {
     variable gate_ratio
     variable gate_ln
     variable gate_lp
+    variable hold_reference
+    variable hold_inputs
     lassign $corner name process vdd temperature
     set wn $gate_reference_w
     set wp [expr {$gate_ratio * $wn}]
@@ -452,12 +468,23 @@ proc size::gate_deck {corner} {
         set geometry "w=$w l=$l ad=$area as=$area pd=$perimeter ps=$perimeter"
         lappend lines "x${device}on top $gate_on in $body $model $geometry"
         lappend lines "x${device}off topoff $gate_off inoff $body $model $geometry"
+        foreach hold {low high} {
+            lappend lines "x${device}$hold hold$hold clock$device in$hold $body $model $geometry"
+        }
     }
+    lassign $hold_inputs low high
     lappend lines "vdd vdd 0 $vdd" "vin in 0 0.9" "vstep top in 1m" \
         "vinoff inoff 0 0.9" "voff topoff 0 dc 0.9 ac 1" \
+        "vinlow inlow 0 $low" "vinhigh inhigh 0 $high" \
+        "clow holdlow 0 $hold_reference" "chigh holdhigh 0 $hold_reference" \
+        "vclockn clockn 0 pulse($vdd 0 1n 50p 50p 10n 20n)" \
+        "vclockp clockp 0 pulse(0 $vdd 1n 50p 50p 10n 20n)" \
         ".control" "set num_threads=1" "dc vin 0.6 1.2 0.05" \
         "let ron = 1e-3/abs(i(vstep))" "wrdata ron.txt ron" \
         "ac lin 1 1e6 1e6" "let coff = abs(imag(i(voff)))/(2*pi*1e6)" "print coff" \
+        "tran 5p 4n" "meas tran held_low find v(holdlow) at=3.5n" \
+        "meas tran held_high find v(holdhigh) at=3.5n" \
+        "let sampled = (held_high - held_low)/[expr {$high - $low}] - 1" "print sampled" \
         ".endc" ".end"
     return [join $lines \n]
 }
@@ -552,6 +579,7 @@ proc size::design {facts} {
     variable gate_ratio
     variable corners
     variable eps_ox
+    variable hold_reference
 
     set result [dict create]
     set step [lsb $fullscale $bits]
@@ -670,6 +698,7 @@ proc size::design {facts} {
     # sampling gate at reference width, scaled; its off capacitance joins Cp
     set reference_ron [dict create]
     set reference_cap 0.0
+    set reference_charge [dict create]
     foreach corner $corners {
         set name [lindex $corner 0]
         lassign [dict get $outputs gate_$name] dir output
@@ -678,6 +707,7 @@ proc size::design {facts} {
             dict set reference_ron [format "%s %.2f V" $name $vin] $ron
         }
         set reference_cap [expr {max($reference_cap, [printed $output coff])}]
+        dict set reference_charge $name [expr {[printed $output sampled] * $hold_reference}]
     }
 
     set comparator_cap [dict get $best input]
@@ -685,7 +715,11 @@ proc size::design {facts} {
     for {set pass 0} {$pass < 20} {incr pass} {
         set switch_cap [expr {$reference_cap * $gate_wn / $gate_reference_w}]
         set cp [expr {$comparator_cap + $switch_cap + $routing_cap}]
-        set side [choose_unit $facts $cp $unit_sides $gain_error_limit]
+        set injection [dict create]
+        dict for {name charge} $reference_charge {
+            dict set injection $name [expr {$charge * $gate_wn / $gate_reference_w}]
+        }
+        set side [choose_unit $facts $cp $unit_sides $gain_error_limit $injection]
         set limit [ron_limit $facts $side $cp]
         lassign [largest $reference_ron] where worst
         set next [round_up [expr {max(0.42, $gate_reference_w * $worst / $limit)}] 0.5]
@@ -700,12 +734,17 @@ proc size::design {facts} {
     dict set result gate [dict create wn $gate_wn ln [set size::gate_ln] wp [expr {$gate_ratio * $gate_wn}] \
         lp [set size::gate_lp] ron $worst where $where limit $limit cap $switch_cap]
 
-    lassign [check_gain_error [gain_errors $facts $side $cp] $gain_error_limit] corner error
+    lassign [check_gain_error [gain_errors $facts $side $cp $injection] $gain_error_limit] corner error
     set c0 [unit_cap $facts nom $side]
     set dac [dac_gain $active_units $c0 $cp]
+    set sampled [sampled_gain $facts $side $cp $injection]
+    set held {}
+    foreach {name mim} {tt nom ss high ff low} {
+        dict set held $name [expr {[dict get $injection $name] / ($active_units * [unit_cap $facts $mim $side] + $cp)}]
+    }
     dict set result dac [dict create side $side c0 $c0 cp $cp comparator $comparator_cap \
-        gain $dac gain_error $error gain_error_corner $corner \
-        vrefp [expr {$vrefn + round(1e3 * $fullscale / 2.0 / $dac) / 1e3}]]
+        gain $dac sampled $sampled held $held gain_error $error gain_error_corner $corner \
+        vrefp [expr {$vrefn + round(1e3 * $fullscale / 2.0 * $sampled / $dac) / 1e3}]]
     return $result
 }
 
@@ -826,8 +865,12 @@ proc size::report {result} {
     lappend lines [format "top-plate parasitic  %.1f fF (comparator %.1f fF, gate %.1f fF)" \
         [expr {[dict get $dac cp] * 1e15}] [expr {[dict get $dac comparator] * 1e15}] \
         [expr {[dict get $gate cap] * 1e15}]]
-    lappend lines [format "dac gain             %.4f, worst gain error %+.2f %% at cap %s" \
-        [dict get $dac gain] [expr {[dict get $dac gain_error] * 100}] [dict get $dac gain_error_corner]]
+    lappend lines [format "dac gain             %.4f, sampled gain %.4f at tt" \
+        [dict get $dac gain] [dict get $dac sampled]]
+    lappend lines [format "gate gain error      %+.2f %% tt, %+.2f %% ss, %+.2f %% ff (Cp nominal)" \
+        {*}[lmap name {tt ss ff} {expr {100 * [dict get $dac held $name]}}]]
+    lappend lines [format "worst gain error     %+.2f %% at cap %s" \
+        [expr {[dict get $dac gain_error] * 100}] [dict get $dac gain_error_corner]]
     lappend lines [format "vrefp                %.3f V" [dict get $dac vrefp]]
     lappend lines [format "sampling gate        nfet_01v8_lvt %.2f/%.2f pfet_01v8_lvt %.2f/%.2f um" \
         [dict get $gate wn] [dict get $gate ln] [dict get $gate wp] [dict get $gate lp]]

@@ -122,6 +122,29 @@ test gain-9 {hand value of the gain at cap high} -constraints pdk -body {
     format %.5f [expr {[dict get [size::gain_errors $facts 4.0 100e-15] high] - $expected}]
 } -result 0.00000
 
+test gain-10 {channel charge of the sampling gate, hand value at cap high} -constraints pdk -body {
+    # 4 um units, Cp 100 fF, 20 fF x 1 V of charge per side at every corner:
+    # tt: 32 C0 + Cp = 1.2022 pF, dac gain 0.91682, sampled gain 1.016636
+    # ss: 1.37089 pF with Cp 85 fF, dac gain 0.93800, sampled gain 1.014589
+    set facts [size::kit_facts $env(PDK_ROOT) sky130A]
+    set errors [size::gain_errors $facts 4.0 100e-15 {tt 20e-15 ss 20e-15 ff 20e-15}]
+    set expected [expr {(0.93800 / 1.014589) / (0.91682 / 1.016636) - 1}]
+    expr {abs([dict get $errors high] - $expected) < 1e-4}
+} -result 1
+
+test gain-11 {sampled gain at the typical corner} -constraints pdk -body {
+    set facts [size::kit_facts $env(PDK_ROOT) sky130A]
+    format %.6f [size::sampled_gain $facts 4.0 100e-15 {tt 20e-15 ss 0.0 ff 0.0}]
+} -result 1.016636
+
+test gain-12 {charge on the typical corner alone shifts both corners alike} -constraints pdk -body {
+    set facts [size::kit_facts $env(PDK_ROOT) sky130A]
+    set plain [size::gain_errors $facts 4.0 100e-15]
+    set charged [size::gain_errors $facts 4.0 100e-15 {tt 20e-15 ss 0.0 ff 0.0}]
+    list [expr {[dict get $charged high] > [dict get $plain high]}] \
+        [expr {[dict get $charged low] > [dict get $plain low]}]
+} -result {1 1}
+
 # sampling gate
 
 test ron-1 {just inside} {
