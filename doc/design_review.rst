@@ -138,7 +138,8 @@ Second review
      - A frame at the far end of the range precedes each carry-code frame
        (code 63 before 15, 16 and 31, code 0 before 32, 47 and 48). Errors
        are counted in the carry-code frames.
-     - *now*: the full-scale settling study in ``study/sampling.tcl``.
+     - *now*: the full-scale settling study in ``study/sampling.tcl``,
+       which leaves at most 0.037 LSB after 8 ns at ss with the sized gate.
        *planned*: the ``carry_codes`` row with the far-end frames.
    * - S2
      - Checkerboard and uniform patterns cannot see a register-file decoder
@@ -173,7 +174,14 @@ Second review
      - The gain row measures only the step of the 16 C0 group, so a gain
        error made by the sampling gate's channel charge is never measured.
      - serious
-     - The gain error is the sampled gain of two inputs near opposite ends
-       of the range times the normalised DAC step, at every corner.
-     - *now*: the sampled-gain study in ``study/sampling.tcl``.
-       *planned*: the ``gain_error`` row with the sampled gain.
+     - The gate's charge enlarges the held difference by +1.26 % to
+       +1.56 % over the corners (``study/sampling.tcl``). ``sizing/size.tcl``
+       now sets vrefp for the DAC gain divided by the sampled gain at tt and
+       holds the corner spread of both within the ±2 % budget, which made C0
+       larger. The gain row is to be the normalised DAC step divided by the
+       sampled gain of two inputs near opposite ends of the range, at every
+       corner.
+     - *now*: the gain budget of ``sizing/size.tcl`` (``gain-10`` to
+       ``gain-12``) and the sampled-gain study, which agrees with the
+       budget's scaled values within 1 %. *planned*: the ``gain_error`` row
+       with the sampled gain.

@@ -97,23 +97,34 @@ of a 10 µm device with its source at 0.3 V and drain at 0.65 V. Then
 
 - IC = Id / (Ispec·W/L), gm = Id·2 / (n·Ut·(1 + √(1 + 4·IC)))
 - Vdsat = 2·Ut·√IC + 2·Ut/n
-- Cgs = Cox·W·L·qs·(2·qs + 3) / (3·(qs + 1)²) + cgso·W, with
-  qs = (√(1 + 4·IC) − 1)/2
+- Cgs = c·Cox·W·L + cgso·W
 
-The input capacitance seen by the DAC is Cgs + Cgd·(1 + gm1/gm2).
+The intrinsic fraction c is read from the same sweep, as −∂Qg/∂Vs of the
+10 µm device over Cox·W·L at the same current per square. The EKV closed form
+for c gave half the simulated Cgs (see the comparison below), because the
+kit's charge model sees much stronger inversion than its current model at
+the same bias. The input capacitance seen by the DAC is
+Cgs + Cgd·(1 + gm1/gm2).
 
 Capacitor array and reference
 -----------------------------
 
 The top-plate parasitic Cp is the sum of the comparator's input
 capacitance, the off capacitance of the sampling gate (from an ngspice AC
-run) and 10 fF of wiring. The gain 32·C0/(32·C0 + Cp) is evaluated at cap
-high with Cp 15 % low (slow devices) and at cap low with Cp 15 % high (fast
-devices), relative to the nominal gain. C0 is the smallest square, on a
-0.25 µm grid from 2 µm, whose larger of the two errors is within ±2 %.
+run) and 10 fF of wiring.
 
-With vrefn at vss, vrefp = 0.6 V·(32·C0 + Cp)/(32·C0) gives the 1.2 Vpp
-differential full scale at nominal capacitance.
+The converter's gain is the DAC gain 32·C0/(32·C0 + Cp) divided by the
+sampled gain of the gate. When the gate opens, its channel charge and clock
+feedthrough enlarge the held difference by Q/(32·C0 + Cp), where Q is found
+at each corner by sampling 0.62 V and 1.18 V onto 1.6 pF through a 10 µm
+gate in ngspice and scaled with the gate's width. The gain is evaluated at cap
+high with Cp 15 % low (slow devices, the ss charge) and at cap low with Cp
+15 % high (fast devices, the ff charge), relative to the nominal gain at tt.
+C0 is the smallest square, on a 0.25 µm grid from 2 µm, whose larger of the
+two errors is within ±2 %.
+
+With vrefn at vss, vrefp = 0.6 V·(sampled gain)/(DAC gain), both at tt and
+nominal capacitance, gives the 1.2 Vpp differential full scale.
 
 Sampling gate
 -------------
@@ -143,7 +154,7 @@ gives the same values.
    * - input pair, each device
      - 8 fingers of 5.35 µm, L = 0.35 µm (W = 42.8 µm)
    * - input pair operating point
-     - 48.9 µA, gm 1.028 mS, IC 0.44, Vdsat 71.9 mV, Cgs 39.0 fF
+     - 48.9 µA, gm 1.028 mS, IC 0.44, Vdsat 71.9 mV, Cgs 69.1 fF
    * - preamplifier
      - gain 2.34, gm2 0.440 mS, τ 0.216 ns, tail 97.8 µA
    * - offset σ: pair, loads, latch, regenerative pair
@@ -153,14 +164,71 @@ gives the same values.
    * - loads, latch pair, regenerative pair (first estimates)
      - 14.2/0.5, 25.15/0.5, 10.1/0.15 µm
    * - unit capacitor
-     - 4.75 µm square, 48.0 fF, 32·C0 = 1.537 pF
+     - 5.75 µm square, 69.6 fF, 32·C0 = 2.228 pF
    * - Cp per side
-     - 95.5 fF (comparator 74.0 fF, sampling gate 11.5 fF, wiring 10 fF)
-   * - DAC gain, worst gain error
-     - 0.9415, −1.97 % at cap low
+     - 131.3 fF (comparator 104.1 fF, sampling gate 17.2 fF, wiring 10 fF)
+   * - DAC gain, sampled gain at tt
+     - 0.9443, 1.0136
+   * - gain added by the gate's charge at tt, ss, ff
+     - +1.36 %, +1.25 %, +1.54 %
+   * - worst gain error
+     - −1.99 % at cap low
    * - vrefp
-     - 0.637 V
+     - 0.644 V
    * - sampling gate
-     - nfet_01v8_lvt 7/0.15 µm, pfet_01v8_lvt 14/0.35 µm
+     - nfet_01v8_lvt 10.5/0.15 µm, pfet_01v8_lvt 21/0.35 µm
    * - worst Ron
-     - 876 Ω at ss, 0.95 V, against a limit of 879 Ω
+     - 584 Ω at ss, 0.95 V, against a limit of 612 Ω
+
+Comparison with ngspice
+-----------------------
+
+``tclsh sizing/compare.tcl``, run by ``make check``, simulates the input pair
+of ``netlist/pair_cc.spice`` and compares the hand values of
+``build/sizes.tcl`` within ±15 %. The offset is found per sample by secant
+steps on the differential gate voltage until the drain currents agree within
+1 µV, with a 2·Id tail, drains at 0.65 V and the gates at 0.9 V. The samples
+are drawn from the kit's ``tt_mm`` models with ``setseed 7`` and one ``reset``
+per sample, and the run checks that re-seeding repeats the first sample. gm
+and Cgs come from AC runs of one whole device (eight fingers) at the hand
+operating point, Vdsat from the operating point of one finger. The table is
+from the run of this revision (``build/compare/*/compare.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Hand
+     - ngspice
+     - Ratio
+   * - offset σ, 400 samples
+     - 1.498 mV
+     - 1.513 mV
+     - 1.010
+   * - threshold σ of one finger
+     - 2.996 mV
+     - 2.890 mV
+     - 0.965
+   * - gm
+     - 1.028 mS
+     - 0.983 mS
+     - 0.956
+   * - Vdsat
+     - 71.9 mV
+     - 69.2 mV
+     - 0.963
+   * - Cgs, intrinsic and overlap
+     - 69.1 fF
+     - 69.1 fF
+     - 0.999
+
+The first run of this comparison took Cgs from the EKV closed form and gave
+39.0 fF against 69.1 fF (ratio 1.77). The intrinsic part is now characterised
+as described above. With the closed form, Cp was 30 fF low and C0 one step
+too small for the gain budget.
+
+The gain added by the sampling gate is compared with ``tclsh
+study/sampling.tcl``, which samples ±0.56 V differential through the sized
+gate onto 32 MIM units of the chosen size with the rest of Cp at each
+corner. It gives +1.375 %, +1.260 % and +1.555 % at tt, ss and ff, within
+1 % of the scaled values above.

@@ -257,17 +257,35 @@ proc size::vdsat {ic n} {
 }
 
 # intrinsic gate-source capacitance in saturation, normalised to Cox W L
-proc size::cgs_fraction {ic} {
-    set qs [expr {(sqrt(1.0 + 4.0 * $ic) - 1.0) / 2.0}]
-    return [expr {$qs * (2.0 * $qs + 3.0) / (3.0 * pow($qs + 1.0, 2))}]
+# linear interpolation in a table of {x y} rows sorted by x
+proc size::interpolate {table x what} {
+    set previous ""
+    foreach row $table {
+        lassign $row x1 y1
+        if {$previous ne ""} {
+            lassign $previous x0 y0
+            if {$x1 <= $x0} {
+                fail "$what table is not sorted"
+            }
+            if {$x >= $x0 && $x <= $x1} {
+                return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+            }
+        }
+        set previous $row
+    }
+    fail "$what of $x is outside the characterised range"
 }
 
+# The kit's charge model sees stronger inversion than its current model, so
+# the intrinsic Cgs is taken per Cox W L at equal current per square from the
+# characterisation rather than from the EKV closed form, which gave half.
 proc size::device_point {model id w l} {
     variable eps_ox
     set n [dict get $model n]
     set ic [inversion $id [dict get $model ispec] [expr {$w / $l}]]
     set cox [expr {$eps_ox / [dict get $model toxe]}]
-    set cgs [expr {[cgs_fraction $ic] * $cox * $w * $l * 1e-12 + [dict get $model cgso] * $w * 1e-6}]
+    set fraction [interpolate [dict get $model gate] [expr {$id * $l / $w}] "current per square"]
+    set cgs [expr {$fraction * $cox * $w * $l * 1e-12 + [dict get $model cgso] * $w * 1e-6}]
     return [dict create ic $ic gm [expr {$id * [gm_id $ic $n]}] vdsat [vdsat $ic $n] \
         cgs $cgs cgd [expr {[dict get $model cgso] * $w * 1e-6}]]
 }
@@ -426,17 +444,19 @@ proc size::pair_deck {} {
     variable pair_drain
     set lines [list [deck_header tt 27]]
     set k 0
+    set saves {}
     foreach l $pair_lengths {
         incr k
         lappend lines "x$k d$k g s 0 sky130_fd_pr__nfet_01v8 w=$pair_reference_w l=$l"
         lappend lines "vd$k d$k 0 $pair_drain"
+        lappend saves "@m.x$k.msky130_fd_pr__nfet_01v8\[cgs\]"
     }
     lappend lines "vs s 0 $pair_source" "vg g 0 0.9" ".control" "set num_threads=1" \
-        "dc vg 0.3 1.5 0.005"
+        "save all [join $saves { }]" "dc vg 0.3 1.5 0.005"
     set columns {}
     for {set j 1} {$j <= $k} {incr j} {
-        lappend lines "let id$j = -i(vd$j)"
-        lappend columns id$j
+        lappend lines "let id$j = -i(vd$j)" "let cg$j = -@m.x$j.msky130_fd_pr__nfet_01v8\[cgs\]"
+        lappend columns id$j cg$j
     }
     lappend lines "wrdata pair.txt [join $columns { }]" ".endc" ".end"
     return [join $lines \n]
@@ -599,16 +619,27 @@ proc size::design {facts} {
     set rows [read_columns [file join $dir pair.txt]]
     set models [dict create]
     set index 0
+    set cox [expr {$eps_ox / [dict get $facts toxe]}]
     foreach l $pair_lengths {
         set vg {}
         set id {}
+        set gate {}
         foreach row $rows {
-            lappend vg [lindex $row [expr {2 * $index}]]
-            lappend id [lindex $row [expr {2 * $index + 1}]]
+            if {[llength $row] != 4 * [llength $pair_lengths]} {
+                fail "characterisation output has [llength $row] columns: $row"
+            }
+            set current [lindex $row [expr {4 * $index + 1}]]
+            lappend vg [lindex $row [expr {4 * $index}]]
+            lappend id $current
+            if {$current > 0.0} {
+                lappend gate [list [expr {$current * $l / $pair_reference_w}] \
+                    [expr {[lindex $row [expr {4 * $index + 3}]] / ($cox * $pair_reference_w * $l * 1e-12)}]]
+            }
         }
         set fit [fit_ekv $vg $id $pair_reference_w $l]
         dict set fit toxe [dict get $facts toxe]
         dict set fit cgso [dict get $facts cgso]
+        dict set fit gate $gate
         dict set models $l $fit
         incr index
     }

@@ -206,13 +206,17 @@ test ekv-2 {inversion coefficient from gm/Id and back} {
     format %.4f $ic
 } 0.4400
 
-test ekv-3 {gate capacitance tends to two thirds in strong inversion} {
-    format %.3f [size::cgs_fraction 1e6]
-} 0.666
+test ekv-3 {interpolation inside the table} {
+    format %.3f [size::interpolate {{1.0 0.2} {2.0 0.4} {4.0 0.5}} 3.0 "current per square"]
+} 0.450
 
-test ekv-4 {gate capacitance vanishes in weak inversion} {
-    expr {[size::cgs_fraction 1e-6] < 1e-5}
-} 1
+test ekv-4 {interpolation outside the table} {
+    sizing_error {size::interpolate {{1.0 0.2} {2.0 0.4}} 2.5 "current per square"}
+} {current per square of 2.5 is outside the characterised range}
+
+test ekv-4b {unsorted table} {
+    sizing_error {size::interpolate {{2.0 0.4} {1.0 0.2}} 1.5 "current per square"}
+} {current per square table is not sorted}
 
 test ekv-5 {fit recovers slope factor and specific current} {
     # synthetic charge-based curve: IC = q^2 + q, (Vg - Vt) / (n Ut) = 2 q + ln q
