@@ -8,7 +8,7 @@ NETLISTS = $(wildcard netlist/*.spice)
 all: build/sizes.tcl $(CELLS:%=build/gds/%.gds)
 
 # fails when a committed netlist differs from the sizing
-build/sizes.tcl: sizing/size.tcl $(NETLISTS)
+build/sizes.tcl: sizing/size.tcl sizing/text.tcl $(NETLISTS)
 	tclsh sizing/size.tcl -check 1
 
 sizes:
@@ -26,6 +26,9 @@ test: build/sizes.tcl
 compare: build/sizes.tcl
 	tclsh sizing/compare.tcl
 
+study: build/sizes.tcl
+	tclsh study/sampling.tcl
+
 check: all
 	tclsh tests/all.tcl
 	tclsh sizing/compare.tcl
@@ -34,4 +37,4 @@ check: all
 clean:
 	rm -rf build
 
-.PHONY: all sizes test compare check clean
+.PHONY: all sizes test compare study check clean

@@ -1,4 +1,5 @@
 * cross-coupled nfet pair, common centroid
+* w and l of every finger are written by sizing/size.tcl
 
 .subckt pair_cc da db ga gb s vss
 xa1 da ga s vss sky130_fd_pr__nfet_01v8 w=5.35 l=0.35

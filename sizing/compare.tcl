@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
+source [file join [file dirname [info script]] text.tcl]
 
 namespace eval compare {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -21,15 +22,6 @@ proc compare::is_number {text} {
     return [expr {![catch {expr {abs($text) < 1e300}} finite] && $finite}]
 }
 
-proc compare::read_text {path} {
-    if {![file readable $path]} {
-        fail "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # hand values
 

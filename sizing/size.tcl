@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
+source [file join [file dirname [info script]] text.tcl]
 
 namespace eval size {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -89,15 +90,6 @@ proc size::kit_dir {pdk_root kit} {
     return $dir
 }
 
-proc size::read_text {path {what "model file"}} {
-    if {![file readable $path]} {
-        fail "$what $path cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc size::number {text path what} {
     if {![string is double -strict $text]} {
@@ -157,14 +149,14 @@ proc size::kit_facts {pdk_root kit} {
     set facts [dict create]
 
     set path [file join $dir models_global.spice]
-    set text [read_text $path]
+    set text [read_text $path "model file"]
     foreach device {nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt} {
         dict set facts mismatch.$device \
             [expr {1e3 * [global_param $text sw_mm_vth0_sky130_fd_pr__$device $path]}]
     }
 
     set path [file join $dir models_fet.spice]
-    set text [read_text $path]
+    set text [read_text $path "model file"]
     set body [subckt_body $text sky130_fd_pr__nfet_01v8 $path]
     dict set facts geometry.nfet_01v8 [geometry_coefficients $body $path]
     if {![regexp {toxe\s*=\s*([-+0-9.eE]+)} $body -> toxe]} {
@@ -178,7 +170,7 @@ proc size::kit_facts {pdk_root kit} {
 
     foreach corner {nom high low} {
         set path [file join $dir parameters_cap_$corner.spice]
-        set text [read_text $path]
+        set text [read_text $path "model file"]
         dict set facts mim.$corner.ca [corner_param $text sw_cap_mim_ca $path]
         dict set facts mim.$corner.dw [corner_param $text sw_cap_mim_dw $path]
     }

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
+source [file join [file dirname [info script]] .. sizing text.tcl]
 
 namespace eval sampling {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -48,15 +49,6 @@ proc sampling::lsb {} {
     return [expr {double($fullscale) / (1 << $bits)}]
 }
 
-proc sampling::read_text {path} {
-    if {![file readable $path]} {
-        fail "$path cannot be read"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 proc sampling::number {text what} {
     if {![string is double -strict $text] || [catch {expr {double($text)}} value]

@@ -132,12 +132,12 @@ test fill-2 {a token without a value fails} {
 
 test deck-1 {every template token has a value at every corner} {
     set sizes [sampling::read_sizes $sizes_text]
-    set side [sampling::read_text [file join $sampling::here side.sp]]
+    set side [read_text [file join $sampling::here side.sp]]
     set count 0
     foreach corner $sampling::corners {
         sampling::fill $side [sampling::side_values $corner $sizes 84e-15 /pdk]
         foreach study [dict keys $sampling::studies] {
-            set template [sampling::read_text [file join $sampling::here $study.sp]]
+            set template [read_text [file join $sampling::here $study.sp]]
             sampling::fill $template [sampling::study_values $study]
             incr count
         }

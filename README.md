@@ -30,6 +30,9 @@ The rest of the back end (CDAC, comparator, top cell, views and register file) i
 | `make` | sizes the devices (`build/sizes.tcl`), fails when a committed netlist differs from the sizing, and builds every layout into `build/mag` and `build/gds` |
 | `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), then `signoff run signoff/sar_backend.toml` |
 | `make sizes` | rewrites the sizes in the hand-written netlists in place |
+| `make test` | the project's tests alone |
+| `make compare` | the comparison of the sizing's hand values with ngspice alone |
+| `make study` | the sampling-gate study at the three corners (`tclsh study/sampling.tcl`), not part of `make check` |
 
 The test command is `make check`.
 
