@@ -90,7 +90,6 @@ proc size::kit_dir {pdk_root kit} {
     return $dir
 }
 
-
 proc size::number {text path what} {
     if {![string is double -strict $text]} {
         fail "$path: $what is not a number ($text)"
@@ -248,7 +247,6 @@ proc size::vdsat {ic n} {
     return [expr {2.0 * $thermal_voltage * sqrt($ic) + 2.0 * $thermal_voltage / $n}]
 }
 
-# intrinsic gate-source capacitance in saturation, normalised to Cox W L
 # linear interpolation in a table of {x y} rows sorted by x
 proc size::interpolate {table x what} {
     set previous ""
