@@ -2,13 +2,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = guard_ring pair_cc
+CELLS = guard_ring pair_cc cap_array mirror_p
 NETLISTS = $(wildcard netlist/*.spice)
+SIZING = sizing/size.tcl sizing/text.tcl sizing/mirror.tcl
 
 all: build/sizes.tcl $(CELLS:%=build/gds/%.gds)
 
 # fails when a committed netlist differs from the sizing
-build/sizes.tcl: sizing/size.tcl sizing/text.tcl $(NETLISTS)
+build/sizes.tcl: $(SIZING) $(NETLISTS)
 	tclsh sizing/size.tcl -check 1
 
 sizes:
@@ -19,6 +20,20 @@ build/gds/guard_ring.gds: layout/guard_ring.tcl
 
 build/gds/pair_cc.gds: layout/pair_cc.tcl layout/guard_ring.tcl build/sizes.tcl
 	$(MAGIC) layout/pair_cc.tcl
+
+build/gds/cap_array.gds: layout/cap_array.tcl layout/cap_array.map layout/placement.tcl layout/guard_ring.tcl build/sizes.tcl
+	$(MAGIC) layout/cap_array.tcl
+
+build/gds/mirror_p.gds: layout/mirror_p.tcl layout/guard_ring.tcl build/sizes.tcl
+	$(MAGIC) layout/mirror_p.tcl
+
+check-layout: all
+	$(MAGIC) layout/check_layout.tcl
+
+# group capacitances of the extracted array against ca (s + dw)^2 N
+capacitance: all
+	signoff extract signoff/sar_backend.toml cap_array
+	tclsh benches/capacitance.tcl -hand build/sizes.tcl build/extracted/cap_array.spice
 
 test: build/sizes.tcl
 	tclsh tests/all.tcl
@@ -32,9 +47,12 @@ study: build/sizes.tcl
 check: all
 	tclsh tests/all.tcl
 	tclsh sizing/compare.tcl
+	$(MAGIC) layout/check_layout.tcl
+	signoff extract signoff/sar_backend.toml cap_array
+	tclsh benches/capacitance.tcl -hand build/sizes.tcl build/extracted/cap_array.spice
 	signoff run signoff/sar_backend.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all sizes test compare study check clean
+.PHONY: all sizes test compare study check check-layout capacitance clean

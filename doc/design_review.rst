@@ -41,8 +41,11 @@ First review
      - serious
      - Split-capacitor switching holds the top-plate common mode. Groups
        16 C0 to 2 C0 are drawn as halves.
-     - *planned*: the ``carry_codes`` row at tt and ss, and the linearity
-       bench on the split algorithm.
+     - *now*: ``cap_array`` draws the 16 C0 to 2 C0 groups as halves with a
+       bottom-plate port each, checked by ``place-2`` of
+       ``tests/placement.test`` and by LVS against
+       ``netlist/cap_array.spice``. *planned*: the ``carry_codes`` row at tt
+       and ss, and the linearity bench on the split algorithm.
    * - R3
      - Near 0.9 V the standard-threshold sampling gate does not conduct at
        ss, −40 °C, and the NMOS barely conducts at ss, 125 °C.
@@ -62,7 +65,10 @@ First review
        both capacitor corners, with Cp estimated from the input pair and
        the sampling gate.
      - *now*: the gain budget of ``sizing/size.tcl`` and ``gain-1`` to
-       ``gain-9``. *planned*: the ``gain_error`` row on ``sar_backend`` at
+       ``gain-9``. ``make capacitance`` reads the extracted ``cap_array``
+       and reports each group's capacitance and each top plate's parasitic
+       capacitance: 34.7 fF a side within the array alone, against the
+       10 fF of wiring in the hand Cp. *planned*: the ``gain_error`` row on ``sar_backend`` at
        every corner and the ``carry_codes`` row.
    * - R5
      - A ramp sized for the healthy spread cannot find the offset of the

@@ -14,6 +14,10 @@ kit ``sky130``.
 Each listed cell is checked for DRC (the kit's KLayout deck and Magic's full
 rules), LVS against its hand-written netlist (Magic extraction and netgen),
 and extraction of the netlist with parasitics that the benches simulate.
+The cells are ``pair_cc``, ``guard_ring``, ``cap_array`` and ``mirror_p``.
+``cap_array`` is extracted with capacitance only (``parasitics = "c"``),
+because Magic's resistance extraction fails on cells without MOS devices,
+and the others with resistance too.
 Every ngspice run of the sign-off uses one thread. The results are written to
 ``build/signoff/sar_backend/report.json``.
 
@@ -57,3 +61,30 @@ command. Rows with keys ``unbuilt:...`` name parts that the command does not
 judge. Locked rows may be dropped or narrowed as parts are built, and the only
 rows that may be added are those whose reason starts with ``tool:``. CI
 prints the list on every run. No release is cut while it holds a row.
+
+Faults
+------
+
+Each fault is a patch in ``tests/faults/`` whose first lines say that it is a
+deliberate test bug. ``signoff run`` applies it to a copy of the project,
+rebuilds with ``make`` and expects the named check to fail. A fault that the
+run does not catch fails the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ``mim_spacing``
+     - one active unit of ``cap_array`` drawn 1.2 µm higher, 0.7 µm below the
+       dummy above it
+     - ``drc`` (capm.2a)
+   * - ``missing_dummy``
+     - the dummy at site 0 6 of the array's ring left out, so that DRC and LVS
+       still pass
+     - ``make check-layout``, which prints ``dummy missing``
+   * - ``open_guard_ring``
+     - the tap diffusion of the ring of ``pair_cc`` cut across its left side
+       for 0.5 µm, so that LVS still passes
+     - ``make check-layout``, which prints ``guard ring open``

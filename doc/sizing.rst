@@ -15,7 +15,7 @@ close. It writes the sizes into the hand-written netlists in place and into
 
 Only sky130A is accepted. The ngspice runs use the kit's combined models at
 tt, 27 °C for the nfet characterisation and at the three specification
-corners for the sampling gate, one thread each, and land in
+corners for the sampling gate and the bias mirror, one thread each, and land in
 ``build/sizing/``. The report of the last run is ``build/sizing/report.txt``.
 
 Kit facts
@@ -137,6 +137,87 @@ resistance of an nfet_01v8_lvt (L = 0.15 µm) and pfet_01v8_lvt
 steps at tt, ss and ff and scaled with width. The nfet width is rounded up
 to 0.5 µm.
 
+Bias mirror
+-----------
+
+The pfet_01v8 mirror carries 10 µA in its reference and gives the same
+current to one unit of the future tail mirror, an nfet_01v8 diode of 2 µm by
+1 µm taken as a first estimate until the comparator is sized. The kit models
+only threshold mismatch, so the ratio's relative error has
+
+- σ(ΔI/I) = (gm/Id)·A·√(1/(W·L)ref + 1/(W·L)out)
+
+with A = 5.856 mV·µm and gm/Id from the operating point of each candidate in
+ngspice at tt, ss and ff. The mirror must hold σ ≤ 1 % at all three corners,
+and |Vds| − |Vdsat| ≥ 50 mV of the output device at ss and ff with the diode
+as its load. The circuit that draws the current out of ``ibias`` needs room
+as well: with the two rules alone the smallest mirror puts ``ibias`` below
+vss at ss. The sizing therefore also holds the ``ibias`` node 50 mV above the
+Vdsat of an nfet_01v8 sink of the diode's size carrying 10 µA, at ss and ff.
+
+The candidates are L of 1 to 6 µm, four or eight fingers per device and
+finger widths of 0.42 µm to 3 µm. The device sits in strong inversion, so σ
+falls with L and hardly with W, and the ``ibias`` room sets the width. The
+chosen candidate has the fewest fingers and, among those, the smallest gate
+area, because at these lengths every finger adds about 4 µm of row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L
+     - Four fingers
+     - Eight fingers
+   * - 1 to 3 µm
+     - σ ≥ 1.13 % at 3 µm wide, fails
+     - σ ≥ 1.09 % at 3 µm wide, fails
+   * - 3.5 µm
+     - 1.5 µm wide, 42.0 µm², chosen
+     - 0.7 µm wide, 39.2 µm²
+   * - 4 µm
+     - 2.0 µm wide, 64.0 µm²
+     - 0.8 µm wide, 51.2 µm²
+   * - 5 µm
+     - 2.5 µm wide, 100 µm²
+     - 1.0 µm wide, 80 µm²
+   * - 6 µm
+     - 3.0 µm wide, 144 µm²
+     - 1.5 µm wide, 144 µm²
+
+Each entry is the narrowest finger that passes, or the widest tried where
+none does, and the gate area counts both devices. At the chosen size:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - σ(ΔI/I)
+     - gm/Id
+     - ibias
+     - out
+     - Output headroom
+     - ibias room
+   * - tt
+     - 0.834 %
+     - 4.61 V⁻¹
+     - 0.397 V
+     - 0.784 V
+     -
+     -
+   * - ss
+     - 0.708 %
+     - 3.92 V⁻¹
+     - 0.294 V
+     - 0.781 V
+     - 414 mV
+     - 63 mV
+   * - ff
+     - 0.962 %
+     - 5.32 V⁻¹
+     - 0.535 V
+     - 0.785 V
+     - 880 mV
+     - 393 mV
+
 Sizes
 -----
 
@@ -179,6 +260,10 @@ gives the same values.
      - nfet_01v8_lvt 10.5/0.15 µm, pfet_01v8_lvt 21/0.35 µm
    * - worst Ron
      - 584 Ω at ss, 0.95 V, against a limit of 612 Ω
+   * - bias mirror, each device
+     - pfet_01v8, 4 fingers of 1.5 µm, L = 3.5 µm, ratio 1
+   * - mirror σ(ΔI/I), worst
+     - 0.962 % at ff
 
 Comparison with ngspice
 -----------------------
@@ -226,6 +311,14 @@ The first run of this comparison took Cgs from the EKV closed form and gave
 39.0 fF against 69.1 fF (ratio 1.77). The intrinsic part is now characterised
 as described above. With the closed form, Cp was 30 fF low and C0 one step
 too small for the gain budget.
+
+The mirror's σ is compared with a Monte Carlo of ``netlist/mirror_p.spice``
+(``sizing/benches/mirror_mc.sp``): 200 samples of the kit's ``tt_mm`` models
+with ``setseed 11``, an operating point each, 10 µA drawn out of ``ibias`` and
+the diode load on ``out`` through a zero-volt source. The hand σ at tt is
+0.8335 % and the Monte Carlo gives 0.8474 % (ratio 1.017), from the run of
+this revision. Re-seeding repeats the first sample exactly. The mean ratio
+is 0.9973, because the two drains sit at different voltages.
 
 The gain added by the sampling gate is compared with ``tclsh
 study/sampling.tcl``, which samples ±0.56 V differential through the sized

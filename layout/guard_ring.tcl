@@ -1,6 +1,11 @@
 namespace eval guard_ring {
     variable contact 170
     variable corner_gap 200
+    variable well_enclosure 180
+
+    # the standalone cell, in um
+    variable cell_inner {0 0 5 5}
+    variable cell_width 0.6
 }
 
 proc guard_ring::nm {value} {
@@ -20,12 +25,20 @@ proc guard_ring::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# closed p+ tap ring around an inner box in um, returns the outer box in nm
-# The side contact strips stop short of the corners, so that Magic never
-# generates a cut array across a corner.
-proc guard_ring::draw {x1 y1 x2 y2 {width 0.6}} {
+# closed tap ring around an inner box in um, returns the outer box in nm
+# Kind p is a substrate tap. Kind n is an n+ tap in an n-well that covers
+# the ring and the inner box. The side contact strips stop short of the
+# corners, so that Magic never generates a cut array across a corner.
+proc guard_ring::draw {x1 y1 x2 y2 {width 0.6} {kind p}} {
     variable contact
     variable corner_gap
+    variable well_enclosure
+
+    switch -- $kind {
+        p { lassign {psd psc} tap cut }
+        n { lassign {nsubdiff nsubdiffcont} tap cut }
+        default { error "guard ring: kind $kind is neither p nor n" }
+    }
 
     foreach name {x1 y1 x2 y2 width} {
         set $name [nm [set $name]]
@@ -43,7 +56,7 @@ proc guard_ring::draw {x1 y1 x2 y2 {width 0.6}} {
     set top [expr {$y2 + $width}]
 
     # tap, li and metal1 loop
-    foreach layer {psd locali metal1} {
+    foreach layer [list $tap locali metal1] {
         rect $layer $left $bottom $right $y1
         rect $layer $left $y2 $right $top
         rect $layer $left $y1 $x1 $y2
@@ -52,7 +65,7 @@ proc guard_ring::draw {x1 y1 x2 y2 {width 0.6}} {
 
     # contact strips
     set inset [expr {($width - $contact) / 10 * 5}]
-    foreach layer {psc mcon} {
+    foreach layer [list $cut mcon] {
         rect $layer [expr {$left + $inset}] [expr {$bottom + $inset}] \
             [expr {$right - $inset}] [expr {$y1 - $inset}]
         rect $layer [expr {$left + $inset}] [expr {$y2 + $inset}] \
@@ -61,6 +74,11 @@ proc guard_ring::draw {x1 y1 x2 y2 {width 0.6}} {
             [expr {$x1 - $inset}] [expr {$y2 - $corner_gap}]
         rect $layer [expr {$x2 + $inset}] [expr {$y1 + $corner_gap}] \
             [expr {$right - $inset}] [expr {$y2 - $corner_gap}]
+    }
+
+    if {$kind eq "n"} {
+        rect nwell [expr {$left - $well_enclosure}] [expr {$bottom - $well_enclosure}] \
+            [expr {$right + $well_enclosure}] [expr {$top + $well_enclosure}]
     }
 
     return [list $left $bottom $right $top]
@@ -75,17 +93,20 @@ proc guard_ring::label_port {name index x1 y1 x2 y2 {layer metal1}} {
     port class inout
 }
 
-proc guard_ring::check_drc {} {
+# Magic's count is printed only. The sign-off DRC judges the cell, and a
+# planted spacing fault must still reach it as a built layout.
+proc guard_ring::check_drc {cell} {
     select top cell
     drc check
     drc catchup
     set errors [drc list count total]
     if {$errors > 0} {
         foreach {why boxes} [drc listall why] {
-            puts stderr "$why: [llength $boxes] at [lindex $boxes 0]"
+            puts stderr "$cell: magic drc: $why: [llength $boxes] at [lindex $boxes 0]"
         }
-        error "$errors magic drc errors"
+        puts stderr "$cell: warning: $errors magic drc errors"
     }
+    return $errors
 }
 
 # Saving from inside build/mag keeps the cell name free of the path.
@@ -101,9 +122,22 @@ proc guard_ring::write_views {cell} {
     gds write build/gds/$cell.gds
 }
 
+proc guard_ring::plan {} {
+    variable cell_inner
+    variable cell_width
+    set inner [lmap value $cell_inner {nm $value}]
+    lassign $inner x1 y1 x2 y2
+    set width [nm $cell_width]
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    return [dict create dummies {} \
+        rings [list [dict create layers {psubdiff psubdiffcont} outer $outer inner $inner]]]
+}
+
 proc guard_ring::build {} {
-    set inner {0 0 5 5}
-    set width 0.6
+    variable cell_inner
+    variable cell_width
+    set inner $cell_inner
+    set width $cell_width
 
     load guard_ring
     lassign [draw {*}$inner $width] left bottom
@@ -112,7 +146,7 @@ proc guard_ring::build {} {
     label_port vss 1 $outer_left [expr {$outer_bottom + 1.0}] \
         [expr {$outer_left + $width}] [expr {$outer_bottom + 2.0}]
 
-    check_drc
+    check_drc guard_ring
     write_views guard_ring
 }
 

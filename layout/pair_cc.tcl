@@ -69,6 +69,50 @@ proc pair_cc::label_port {name index layer x y} {
         [expr {$x + 0.1}] [expr {$y + 0.1}] $layer
 }
 
+# row, gate and ring positions shared by the drawing and the layout check
+proc pair_cc::frame {width length quads} {
+    variable diffusion
+    variable line_width
+    variable line_pitch
+    variable row_bottom
+    variable gate_line_gap
+    variable riser_width
+    variable ring_gap
+
+    set pitch [expr {$length + $diffusion}]
+    set gates [expr {8 * $quads + 2}]
+    set edge [expr {$gates / 2 * $pitch + $diffusion / 2}]
+    set top [expr {$row_bottom + $width}]
+    set gate_far [expr {$top + $gate_line_gap + $line_pitch}]
+    set gate_riser [expr {-($edge + 1600)}]
+    set ring_bottom [expr {-($gate_far + $line_width / 2 + $ring_gap)}]
+    set ring_left [expr {$gate_riser - $riser_width / 2 - $ring_gap}]
+    return [dict create pitch $pitch gates $gates first [expr {-$gates / 2 * $pitch}] edge $edge \
+        bottom $row_bottom top $top ring_left $ring_left ring_bottom $ring_bottom \
+        ring_right [expr {-$ring_left}] ring_top [expr {-$ring_bottom}]]
+}
+
+proc pair_cc::plan {} {
+    variable diffusion
+    variable ring_width
+    lassign [read_sizes] width length quads
+    set frame [frame $width $length $quads]
+    dict with frame {}
+    set dummies {}
+    foreach gate [list 0 [expr {$gates - 1}]] end {left right} {
+        set x [expr {$first + $gate * $pitch + $diffusion / 2}]
+        lappend dummies [dict create layers nmos rect [list $x $bottom [expr {$x + $length}] $top] \
+            where "upper row $end end"]
+        lappend dummies [dict create layers nmos rect [list [expr {-$x - $length}] [expr {-$top}] \
+            [expr {-$x}] [expr {-$bottom}]] where "lower row [string map {left right right left} $end] end"]
+    }
+    set inner [list $ring_left $ring_bottom $ring_right $ring_top]
+    set outer [list [expr {$ring_left - $ring_width}] [expr {$ring_bottom - $ring_width}] \
+        [expr {$ring_right + $ring_width}] [expr {$ring_top + $ring_width}]]
+    return [dict create dummies $dummies \
+        rings [list [dict create layers {psubdiff psubdiffcont} outer $outer inner $inner]]]
+}
+
 proc pair_cc::draw {width length quads} {
     variable diffusion
     variable contact
@@ -84,15 +128,11 @@ proc pair_cc::draw {width length quads} {
     variable ring_gap
     variable ring_width
 
-    set pitch [expr {$length + $diffusion}]
-    set gates [expr {8 * $quads + 2}]
-    set first [expr {-$gates / 2 * $pitch}]
-    set edge [expr {$gates / 2 * $pitch + $diffusion / 2}]
+    set frame [frame $width $length $quads]
+    dict with frame {}
     set pattern [string repeat ABBA $quads]
 
     # top row levels; the bottom row is the turned copy
-    set bottom $row_bottom
-    set top [expr {$bottom + $width}]
     set contact_bottom [expr {$bottom + 100}]
     set contact_top [expr {$top - 100}]
     set bar_bottom [expr {$top + $bar_gap}]
@@ -116,11 +156,6 @@ proc pair_cc::draw {width length quads} {
     set half_riser [expr {$riser_width / 2}]
     set drain_riser [expr {-($edge + 700)}]
     set gate_riser [expr {-($edge + 1600)}]
-
-    set ring_bottom [expr {-($gate_far + $half_line + $ring_gap)}]
-    set ring_top [expr {-$ring_bottom}]
-    set ring_left [expr {$gate_riser - $half_riser - $ring_gap}]
-    set ring_right [expr {-$ring_left}]
 
     # diffusion and contact columns
     shape ndiff [expr {-$edge}] $bottom $edge $top
@@ -228,7 +263,7 @@ proc pair_cc::build {} {
     load pair_cc
     set ring [draw $width $length $quads]
 
-    guard_ring::check_drc
+    guard_ring::check_drc pair_cc
     guard_ring::write_views pair_cc
 
     lassign $ring left bottom right top
@@ -236,8 +271,10 @@ proc pair_cc::build {} {
         [expr {8 * $quads}] [expr {($right - $left) / 1000.0}] [expr {($top - $bottom) / 1000.0}]]
 }
 
-if {[catch {pair_cc::build} message]} {
-    puts stderr "pair_cc: $message"
-    exit 1
+if {[file normalize [info script]] eq [file normalize [lindex $::argv end]]} {
+    if {[catch {pair_cc::build} message]} {
+        puts stderr "pair_cc: $message"
+        exit 1
+    }
+    quit -noprompt
 }
-quit -noprompt

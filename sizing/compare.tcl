@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] text.tcl]
 
 namespace eval compare {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable decks {pair_mc pair_op}
+    variable decks {pair_mc pair_op mirror_mc}
     variable tolerance 0.15
     variable least_samples 200
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -37,7 +37,8 @@ proc compare::read_sizes {path} {
         fail "$path: $message"
     }
     set sizes [dict create {*}$values]
-    foreach key {pair.wf pair.l pair.fingers hand.id hand.source hand.drain hand.gm hand.vdsat hand.cgs hand.sigma} {
+    foreach key {pair.wf pair.l pair.fingers hand.id hand.source hand.drain hand.gm hand.vdsat hand.cgs hand.sigma
+            mirror.wf mirror.l mirror.fingers mirror.ratio mirror.current mirror.load_w mirror.load_l mirror.sigma} {
         if {![dict exists $sizes $key] || ![is_number [dict get $sizes $key]]} {
             fail "$path: sizes($key) is missing or not a number"
         }
@@ -45,16 +46,19 @@ proc compare::read_sizes {path} {
     return $sizes
 }
 
-# the hand values are only for the sized netlist
-proc compare::netlist_problems {text sizes} {
+# the hand values hold only for the sized netlist of the pair or the mirror
+proc compare::netlist_problems {text sizes {part pair}} {
+    set model [dict get {pair sky130_fd_pr__nfet_01v8 mirror sky130_fd_pr__pfet_01v8} $part]
+    set ratio [expr {[dict exists $sizes $part.ratio] ? [dict get $sizes $part.ratio] : 1}]
+    set fingers [dict create a [dict get $sizes $part.fingers] b [expr {$ratio * [dict get $sizes $part.fingers]}]]
     set problems {}
     set counts [dict create a 0 b 0]
     foreach line [split $text \n] {
-        if {![regexp -nocase {^x(a|b)\d+\s.*\ssky130_fd_pr__nfet_01v8\s+(.*)$} $line -> side parameters]} {
+        if {![regexp -nocase "^x(a|b)\\d+\\s.*\\s$model\\s+(.*)$" $line -> side parameters]} {
             continue
         }
         dict incr counts [string tolower $side]
-        foreach {key wanted} [list w [dict get $sizes pair.wf] l [dict get $sizes pair.l]] {
+        foreach {key wanted} [list w [dict get $sizes $part.wf] l [dict get $sizes $part.l]] {
             if {![regexp -nocase "(^|\\s)$key=(\\S+)" $parameters -> - value] || ![is_number $value]
                     || abs($value - $wanted) > 1e-9} {
                 lappend problems "$key is not $wanted: $line"
@@ -62,8 +66,8 @@ proc compare::netlist_problems {text sizes} {
         }
     }
     dict for {side count} $counts {
-        if {$count != [dict get $sizes pair.fingers]} {
-            lappend problems "device $side has $count fingers, the sizing gives [dict get $sizes pair.fingers]"
+        if {$count != [dict get $fingers $side]} {
+            lappend problems "device $side has $count fingers, the sizing gives [dict get $fingers $side]"
         }
     }
     return $problems
@@ -85,7 +89,10 @@ proc compare::rows {sizes} {
             pair_op current "drain current" uA 1e6 ratio [dict get $sizes hand.id] 1e-4 \
             pair_op gm gm mS 1e3 ratio [dict get $sizes hand.gm] $tolerance \
             pair_op vdsat vdsat mV 1e3 ratio [dict get $sizes hand.vdsat] $tolerance \
-            pair_op cgs cgs fF 1e15 ratio [dict get $sizes hand.cgs] $tolerance] {
+            pair_op cgs cgs fF 1e15 ratio [dict get $sizes hand.cgs] $tolerance \
+            mirror_mc sigma "mirror ratio sigma" % 100 ratio [dict get $sizes mirror.sigma] $tolerance \
+            mirror_mc samples "mirror samples" "" 1 least "" $least_samples \
+            mirror_mc repeat "mirror repeat" % 100 most "" 0.0] {
         lappend rows [dict create deck $deck name $name quantity $quantity unit $unit scale $scale \
             kind $kind reference $reference limit $limit]
     }
@@ -230,11 +237,13 @@ proc compare::main {arguments} {
     variable decks
     set sizes_path [file join $root build sizes.tcl]
     set netlist_path [file join $root netlist pair_cc.spice]
+    set mirror_path [file join $root netlist mirror_p.spice]
     set parent [file join $root build compare]
     foreach {option value} $arguments {
         switch -- $option {
             -sizes { set sizes_path $value }
             -netlist { set netlist_path $value }
+            -mirror { set mirror_path $value }
             -rundir { set parent $value }
             default { fail "unknown option $option" }
         }
@@ -245,15 +254,23 @@ proc compare::main {arguments} {
 
     set sizes [read_sizes $sizes_path]
     set netlist [read_text $netlist_path]
-    set problems [netlist_problems $netlist $sizes]
-    if {[llength $problems]} {
-        fail "$netlist_path does not match $sizes_path, run tclsh sizing/size.tcl:\n  [join $problems "\n  "]"
+    set mirror [read_text $mirror_path]
+    foreach {path text part} [list $netlist_path $netlist pair $mirror_path $mirror mirror] {
+        set problems [netlist_problems $text $sizes $part]
+        if {[llength $problems]} {
+            fail "$path does not match $sizes_path, run tclsh sizing/size.tcl:\n  [join $problems "\n  "]"
+        }
     }
 
     set dir [run_folder $parent]
     write_file [file join $dir pair_cc.spice] $netlist
-    write_file [file join $dir hand.spice] [format ".param hand_id=%s hand_drain=%s hand_source=%s hand_gm=%s" \
-        [dict get $sizes hand.id] [dict get $sizes hand.drain] [dict get $sizes hand.source] [dict get $sizes hand.gm]]
+    write_file [file join $dir mirror_p.spice] $mirror
+    write_file [file join $dir hand.spice] [join [list \
+        [format ".param hand_id=%s hand_drain=%s hand_source=%s hand_gm=%s" \
+            [dict get $sizes hand.id] [dict get $sizes hand.drain] [dict get $sizes hand.source] [dict get $sizes hand.gm]] \
+        [format ".param mirror_current=%s mirror_ratio=%s mirror_load_w=%s mirror_load_l=%s" \
+            [dict get $sizes mirror.current] [dict get $sizes mirror.ratio] \
+            [dict get $sizes mirror.load_w] [dict get $sizes mirror.load_l]]] \n]
     foreach deck $decks {
         file copy [file join $root sizing benches $deck.sp] [file join $dir $deck.sp]
     }

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 package require Tcl 8.6
 source [file join [file dirname [info script]] text.tcl]
+source [file join [file dirname [info script]] mirror.tcl]
 
 namespace eval size {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -599,6 +600,7 @@ proc size::design {facts} {
     foreach corner $corners {
         lappend runs [start_run gate_[lindex $corner 0] [gate_deck $corner]]
     }
+    lappend runs {*}[mirror_runs]
     set outputs {}
     foreach run $runs {
         dict set outputs [lindex $run 0] [list [lindex $run 1] [finish_run $run]]
@@ -766,6 +768,8 @@ proc size::design {facts} {
     dict set result dac [dict create side $side c0 $c0 cp $cp comparator $comparator_cap \
         gain $dac sampled $sampled held $held gain_error $error gain_error_corner $corner \
         vrefp [expr {$vrefn + round(1e3 * $fullscale / 2.0 * $sampled / $dac) / 1e3}]]
+
+    dict set result mirror [mirror_design $facts $outputs]
     return $result
 }
 
@@ -793,9 +797,23 @@ proc size::rewrite_netlist {text rules} {
 proc size::netlist_rules {result} {
     set pair [dict get $result pair]
     set active [expr {2 * [dict get $pair fingers]}]
-    return [dict create netlist/pair_cc.spice [list \
+    set rules [dict create netlist/pair_cc.spice [list \
         [list sky130_fd_pr__nfet_01v8 [dict create w [format %g [dict get $pair wf]] l [format %g [dict get $pair l]]]] \
         [list {^xa} [expr {[dict get $pair fingers]}] {^xb} [expr {[dict get $pair fingers]}]]]]
+    if {[dict exists $result dac]} {
+        set side [format %g [dict get $result dac side]]
+        dict set rules netlist/cap_array.spice [list \
+            [list sky130_fd_pr__cap_mim_m3_1 [dict create w $side l $side]] \
+            [list {^x[pn](?:16a|16b|8a|8b|4a|4b|2a|2b|1|term)} 64 {^xd} 36]]
+    }
+    if {[dict exists $result mirror]} {
+        set mirror [dict get $result mirror]
+        dict set rules netlist/mirror_p.spice [list \
+            [list sky130_fd_pr__pfet_01v8 [dict create w [format %g [dict get $mirror wf]] l [format %g [dict get $mirror l]]]] \
+            [list {^xa} [dict get $mirror fingers] {^xb} [expr {[dict get $mirror ratio] * [dict get $mirror fingers]}] \
+                {^xd} 2]]
+    }
+    return $rules
 }
 
 proc size::update_netlists {result mode} {
@@ -847,6 +865,14 @@ proc size::write_sizes {result path} {
         hand.vdsat [format %.4g [dict get $pair point vdsat]] \
         hand.cgs [format %.4g [dict get $pair point cgs]] \
         hand.sigma [format %.4g [dict get $pair sigma]]]
+    if {[dict exists $result mirror]} {
+        set mirror [dict get $result mirror]
+        lappend values mirror.wf [dict get $mirror wf] mirror.l [dict get $mirror l] \
+            mirror.fingers [dict get $mirror fingers] mirror.ratio [dict get $mirror ratio] \
+            mirror.current [dict get $mirror current] \
+            mirror.load_w [dict get $mirror load_w] mirror.load_l [dict get $mirror load_l] \
+            mirror.sigma [format %.4g [dict get $mirror sigmas tt]]
+    }
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle "# written by sizing/size.tcl"
@@ -897,6 +923,9 @@ proc size::report {result} {
         [dict get $gate wn] [dict get $gate ln] [dict get $gate wp] [dict get $gate lp]]
     lappend lines [format "  ron                %.0f ohm at %s, limit %.0f ohm" \
         [dict get $gate ron] [dict get $gate where] [dict get $gate limit]]
+    if {[dict exists $result mirror]} {
+        lappend lines [mirror_report [dict get $result mirror]]
+    }
     return [join $lines \n]
 }
 

@@ -111,4 +111,97 @@ test netlist-2 {a missing finger is found} {
     compare::netlist_problems "xa1 da ga s vss sky130_fd_pr__nfet_01v8 w=5.35 l=0.35\nxa2 da ga s vss sky130_fd_pr__nfet_01v8 w=5.35 l=0.35\nxb1 db gb s vss sky130_fd_pr__nfet_01v8 w=5.35 l=0.35\n" $sizes
 } {{device b has 1 fingers, the sizing gives 2}}
 
+test netlist-3 {a mirror finger of another length is found, nfet lines are not the mirror's} {
+    set sizes [dict create mirror.wf 0.7 mirror.l 3.5 mirror.fingers 1 mirror.ratio 1]
+    compare::netlist_problems "xa1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=3.5\nxb1 out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=3.0\nxb2 da ga s vss sky130_fd_pr__nfet_01v8 w=0.7 l=3.5\n" $sizes mirror
+} {{l is not 3.5: xb1 out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=3.0}}
+
+test netlist-4 {the output device of the mirror follows the ratio} {
+    set sizes [dict create mirror.wf 0.7 mirror.l 3.5 mirror.fingers 1 mirror.ratio 2]
+    compare::netlist_problems "xa1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=3.5\nxb1 out ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=3.5\n" $sizes mirror
+} {{device b has 1 fingers, the sizing gives 2}}
+
+# mirror monte carlo
+
+set mirror_sizes [dict create hand.sigma 1.5e-3 hand.id 4.89e-05 hand.gm 1.0e-3 hand.vdsat 0.07 \
+    hand.cgs 7.0e-14 pair.fingers 8 mirror.sigma 8.0e-3]
+
+proc mirror_rows {} {
+    set rows {}
+    foreach row [compare::rows $::mirror_sizes] {
+        if {[dict get $row deck] eq "mirror_mc"} {
+            lappend rows $row
+        }
+    }
+    return $rows
+}
+
+proc judge_mirror {output} {
+    set result [compare::evaluate [mirror_rows] [dict create mirror_mc $output]]
+    set failures [dict get $result failures]
+    if {[llength $failures] == 0} {
+        return pass
+    }
+    return [list fail {*}$failures]
+}
+
+proc mirror_output {ratio {samples 200} {repeat 0.0}} {
+    return "samples = $samples\nmean = 9.98e-01\nsigma = [expr {8.0e-3 * $ratio}]\nrepeat = $repeat\n"
+}
+
+test mirror_mc-1 {sigma just inside above} {
+    judge_mirror [mirror_output 1.1499]
+} pass
+
+test mirror_mc-2 {sigma just past above} {
+    lindex [judge_mirror [mirror_output 1.1501]] 0
+} fail
+
+test mirror_mc-3 {sigma just inside below} {
+    judge_mirror [mirror_output 0.8501]
+} pass
+
+test mirror_mc-4 {sigma just past below} {
+    judge_mirror [mirror_output 0.8499]
+} {fail {mirror ratio sigma: ratio 0.8499 is outside 0.8500..1.1500}}
+
+test mirror_mc-5 {too few samples} {
+    judge_mirror [mirror_output 1.0 199]
+} {fail {mirror samples: 199 is below 200}}
+
+test mirror_mc-6 {a sample that does not repeat} {
+    judge_mirror [mirror_output 1.0 200 1e-6]
+} {fail {mirror repeat: 1e-6 is above 0.0}}
+
+test mirror_mc-7 {garbled sigma} {
+    judge_mirror "samples = 200\nsigma = 8.0e-O3\nrepeat = 0.0\n"
+} {fail {mirror ratio sigma: unparsed value for sigma: sigma = 8.0e-O3}}
+
+test mirror_mc-8 {no mirror run} {
+    dict get [compare::evaluate [mirror_rows] [dict create]] failures
+} {{mirror ratio sigma: mirror_mc gave no output} {mirror samples: mirror_mc gave no output} {mirror repeat: mirror_mc gave no output}}
+
+test mirror_mc-9 {a sizes file without the mirror's hand sigma fails} {
+    set path [makeFile {set sizes(pair.wf) 5.35
+set sizes(pair.l) 0.35
+set sizes(pair.fingers) 8
+set sizes(hand.id) 4.89e-05
+set sizes(hand.source) 0.3
+set sizes(hand.drain) 0.65
+set sizes(hand.gm) 0.001028
+set sizes(hand.vdsat) 0.07193
+set sizes(hand.cgs) 6.912e-14
+set sizes(hand.sigma) 0.001498
+set sizes(mirror.wf) 0.7
+set sizes(mirror.l) 3.5
+set sizes(mirror.fingers) 8
+set sizes(mirror.ratio) 1
+set sizes(mirror.current) 1e-05
+set sizes(mirror.load_w) 2
+set sizes(mirror.load_l) 1
+} sizes_no_sigma.tcl]
+    set status [catch {compare::read_sizes $path} message]
+    list $status [string match "*sizes(mirror.sigma) is missing or not a number" $message]
+} {1 1}
+
 cleanupTests

@@ -376,4 +376,63 @@ test netlist-7 {missing netlist} -setup {
     set size::root $saved
 } -result 1
 
+proc array_root {name text} {
+    set top [fake_root $name [pair_netlist 5.35 0.35 8 4]]
+    set handle [open [file join $top netlist cap_array.spice] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $top
+}
+
+proc array_netlist {side active dummies} {
+    set lines [list "* array" ".subckt cap_array topp topn vss"]
+    set count 0
+    foreach group {16a 16b 8a 8b 4a 4b 2a 2b 1 term} units {8 8 4 4 2 2 1 1 1 1} {
+        foreach top {p n} {
+            for {set k 1} {$k <= $units && $count < $active} {incr k} {
+                lappend lines "x$top$group$k top$top $top$group sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+                incr count
+            }
+        }
+    }
+    for {set k 1} {$k <= $dummies} {incr k} {
+        lappend lines "xd$k vss vss sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+    }
+    lappend lines ".ends" ""
+    return [join $lines \n]
+}
+
+set sized_array {pair {wf 5.35 l 0.35 fingers 8} dac {side 5.75}}
+
+test netlist-8 {array units sized to the unit side} -setup {
+    set saved $size::root
+    set size::root [array_root array_write [array_netlist 5.5 64 36]]
+} -body {
+    size::update_netlists $sized_array write
+    set handle [open [file join $size::root netlist cap_array.spice]]
+    set text [read $handle]
+    close $handle
+    expr {$text eq [array_netlist 5.75 64 36]}
+} -cleanup {
+    set size::root $saved
+} -output "updated netlist/cap_array.spice\n" -result 1
+
+test netlist-9 {array with an active unit missing} -setup {
+    set saved $size::root
+    set size::root [array_root array_short [array_netlist 5.75 63 36]]
+} -body {
+    sizing_error {size::update_netlists $sized_array check}
+} -cleanup {
+    set size::root $saved
+} -result {netlist/cap_array.spice has 63 instances matching ^x[pn](?:16a|16b|8a|8b|4a|4b|2a|2b|1|term), the sizing gives 64}
+
+test netlist-10 {array with a dummy missing} -setup {
+    set saved $size::root
+    set size::root [array_root array_dummy [array_netlist 5.75 64 35]]
+} -body {
+    sizing_error {size::update_netlists $sized_array check}
+} -cleanup {
+    set size::root $saved
+} -result {netlist/cap_array.spice has 35 instances matching ^xd, the sizing gives 36}
+
 cleanupTests

@@ -1,0 +1,6 @@
+* a capacitor without its value
+.subckt cap_array topp p1 vss
+X0 topp p1 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+C0 topp vss 20f
+C1 topp p1
+.ends cap_array

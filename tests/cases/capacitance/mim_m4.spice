@@ -1,0 +1,4 @@
+* a metal4 MIM
+.subckt cap_array topp p1 vss
+X0 topp p1 sky130_fd_pr__cap_mim_m3_2 w=4.85 l=4.85
+.ends cap_array

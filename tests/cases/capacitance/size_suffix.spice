@@ -1,0 +1,4 @@
+* a MIM width in metres
+.subckt cap_array topp p1 vss
+X0 topp p1 sky130_fd_pr__cap_mim_m3_1 w=4.85u l=4.85u
+.ends cap_array

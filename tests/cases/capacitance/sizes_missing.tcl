@@ -1,0 +1,1 @@
+set sizes(vrefp) 0.644

@@ -1,0 +1,2 @@
+exec touch unsafe
+set sizes(unit.side) 4.85

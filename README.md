@@ -2,12 +2,14 @@
 
 Biscal is the 6-bit asynchronous SAR back end of a SAR-assisted cyclic ADC, and the library of layout primitives it is built from, on the SKY130 1.8 V devices. The back end samples the cyclic stage's residue on a top-plate-sampled CDAC and resolves it with a diode-loaded preamplifier and a StrongARM latch. Every device size comes from one sizing script, every layout from a Magic Tcl generator, and every cell is signed off after extraction over corners and mismatch.
 
-The library currently holds the sizing script and two primitives:
+The library currently holds the sizing script and four primitives:
 
 | Cell | Content |
 |---|---|
 | `pair_cc` | cross-coupled nfet_01v8 differential pair, fingers common-centroid (ABBA over BAAB), dummy fingers at both row ends, inside a substrate guard ring |
-| `guard_ring` | closed p+ substrate tap ring around any box |
+| `guard_ring` | closed p+ substrate tap ring around any box, or n+ tap ring in an n-well |
+| `cap_array` | differential array of 64 cap_mim_m3_1 units in common-centroid half groups with their own bottom-plate ports, inside a ring of 36 dummies on vss |
+| `mirror_p` | pfet_01v8 bias mirror, reference and output interdigitated, dummy fingers at both row ends, inside an n+ ring |
 
 The rest of the back end (CDAC, comparator, top cell, views and register file) is listed as unbuilt in `signoff/pending`. The reference manual is in `doc/`.
 
@@ -28,10 +30,12 @@ The rest of the back end (CDAC, comparator, top cell, views and register file) i
 | Command | Does |
 |---|---|
 | `make` | sizes the devices (`build/sizes.tcl`), fails when a committed netlist differs from the sizing, and builds every layout into `build/mag` and `build/gds` |
-| `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), then `signoff run signoff/sar_backend.toml` |
+| `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), the layout check, the capacitance comparison of the extracted array, then `signoff run signoff/sar_backend.toml` |
 | `make sizes` | rewrites the sizes in the hand-written netlists in place |
 | `make test` | the project's tests alone |
 | `make compare` | the comparison of the sizing's hand values with ngspice alone |
+| `make check-layout` | the dummy and guard-ring check of every built layout (`layout/check_layout.tcl` in Magic) |
+| `make capacitance` | `signoff extract` of the array, then its group capacitances against the hand values (`tclsh benches/capacitance.tcl -hand`) |
 | `make study` | the sampling-gate study at the three corners (`tclsh study/sampling.tcl`), not part of `make check` |
 
 The test command is `make check`.
