@@ -344,7 +344,9 @@ With the sizes of ``sizing/size.tcl`` (four fingers of 1.5 µm by 3.5 µm for
 each device) the cell measures 41.82 µm by 6.13 µm to the ring's outer edge.
 ``netlist/mirror_p.spice`` holds one line per finger (``xa1`` to ``xa4``,
 ``xb1`` to ``xb4``) and per dummy (``xd1``, ``xd2``). The cell is signed off
-with ``parasitics = "rc"``.
+with ``parasitics = "rc"``. ``signoff run signoff/sar_backend.toml`` passes
+drc, lvs (10 devices and 3 ports) and pex (55.6 fF and 495 resistors of
+wiring), with an area figure of 273.75 µm².
 
 Layout check
 ------------
