@@ -309,18 +309,10 @@ proc capacitance::fold {values names sorted} {
 
 # the signed value of largest magnitude, the first of equals
 proc capacitance::largest {values} {
-    set best_name ""
-    set best_value ""
-    dict for {name value} $values {
-        if {$best_value eq "" || abs($value) > abs($best_value)} {
-            set best_name $name
-            set best_value $value
-        }
-    }
-    if {$best_name eq ""} {
+    if {[dict size $values] == 0} {
         fail "no value to pick from"
     }
-    return [list $best_name $best_value]
+    return [size::largest $values]
 }
 
 proc capacitance::groups {data tops groups} {
