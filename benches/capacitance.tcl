@@ -142,12 +142,7 @@ proc capacitance::read {path cell ca dw} {
     if {$ca <= 0.0} {
         fail "MIM density $ca is not positive"
     }
-    if {![file readable $path]} {
-        fail "netlist $path cannot be read"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [read_text $path netlist]
 
     set cell [string tolower $cell]
     set state before
@@ -424,20 +419,9 @@ proc capacitance::groups {data tops groups} {
 # hand comparison
 
 proc capacitance::read_sizes {path} {
-    if {![file readable $path]} {
-        fail "sizes $path cannot be read"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
-    set interp [interp create -safe]
-    set status [catch {$interp eval $text} message]
-    if {!$status} {
-        set values [$interp eval {array get sizes}]
-    }
-    interp delete $interp
-    if {$status} {
-        fail "$path: $message"
+    set text [read_text $path sizes]
+    if {[catch {sizes_from_text $text} values]} {
+        fail "$path: $values"
     }
     if {![dict exists $values unit.side] || [catch {plain [dict get $values unit.side]} side] || $side <= 0.0} {
         fail "$path: sizes(unit.side) is missing or not a positive number"
@@ -482,12 +466,7 @@ proc capacitance::hand {result side ca dw {cover 0.0}} {
 
 # nominal metal4 to metal3 overlap of Magic's extraction, aF/um2
 proc capacitance::cover_coefficient {path} {
-    if {![file readable $path]} {
-        fail "technology file $path cannot be read"
-    }
-    set handle [open $path]
-    set text [::read $handle]
-    close $handle
+    set text [read_text $path "technology file"]
     set section ""
     set variants ""
     foreach line [split $text \n] {

@@ -36,17 +36,10 @@ namespace eval cap_array {
 }
 
 proc cap_array::read_sizes {} {
-    set file build/sizes.tcl
-    if {![file exists $file]} {
-        error "$file is missing, run the sizing script first"
-    }
-    source $file
-    if {![info exists sizes(unit.side)] || ![string is double -strict $sizes(unit.side)]} {
-        error "sizes(unit.side) is missing or not a number in $file"
-    }
-    set side [guard_ring::nm $sizes(unit.side)]
+    lassign [guard_ring::sizes unit.side] side
+    set side [guard_ring::nm $side]
     if {$side % 10 != 0} {
-        error "unit side $sizes(unit.side) um leaves the half side off the 5 nm grid"
+        error "unit side [expr {$side / 1000.0}] um leaves the half side off the 5 nm grid"
     }
     return $side
 }

@@ -260,6 +260,11 @@ proc check_layout::check_cell {cell gds dir} {
 # cells and layouts from CHECK_LAYOUT ("cell=path ..."), else every cell
 proc check_layout::main {} {
     variable cells
+    foreach command {gds cif flatten} {
+        if {[info commands $command] eq ""} {
+            fail "Magic's $command command is missing, run the check inside Magic"
+        }
+    }
     set jobs {}
     if {[info exists ::env(CHECK_LAYOUT)] && [string trim $::env(CHECK_LAYOUT)] ne ""} {
         foreach job $::env(CHECK_LAYOUT) {
@@ -295,7 +300,10 @@ proc check_layout::main {} {
     return $bad
 }
 
-if {[info commands magic::gencell] ne "" && [file normalize [info script]] eq [file normalize [lindex $::argv end]]} {
+# run as Magic's script, or by mistake from tclsh, where main fails
+set check_layout::main_script [file normalize [info script]]
+if {$check_layout::main_script eq [file normalize [lindex $::argv end]]
+        || ([info exists ::argv0] && $check_layout::main_script eq [file normalize $::argv0])} {
     if {[catch {check_layout::main} bad]} {
         puts "check-layout: $bad"
         exit 1

@@ -1,4 +1,5 @@
 namespace eval guard_ring {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
     variable contact 170
     variable corner_gap 200
     variable well_enclosure 180
@@ -14,6 +15,27 @@ proc guard_ring::nm {value} {
         error "$value um is off the 5 nm grid"
     }
     return $length
+}
+
+# values of build/sizes.tcl, in the order of the keys, each a number
+proc guard_ring::sizes {keys} {
+    variable root
+    set file [file join $root build sizes.tcl]
+    if {![file exists $file]} {
+        error "$file is missing, run the sizing script first"
+    }
+    source $file
+    set values {}
+    foreach key $keys {
+        if {![info exists sizes($key)]} {
+            error "sizes($key) is not set in $file"
+        }
+        if {![string is double -strict $sizes($key)]} {
+            error "sizes($key) is not a number: $sizes($key)"
+        }
+        lappend values $sizes($key)
+    }
+    return $values
 }
 
 proc guard_ring::um {length} {

@@ -1,8 +1,6 @@
 source [file join [file dirname [info script]] guard_ring.tcl]
 
 namespace eval mirror_p {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
-
     # fixed geometry in nm
     variable diffusion 420
     variable contact 170
@@ -18,35 +16,20 @@ namespace eval mirror_p {
 }
 
 proc mirror_p::read_sizes {} {
-    variable root
-    set file [file join $root build sizes.tcl]
-    if {![file exists $file]} {
-        error "$file is missing, run the sizing script first"
-    }
-    source $file
-    foreach key {mirror.wf mirror.l mirror.fingers mirror.ratio} {
-        if {![info exists sizes($key)]} {
-            error "sizes($key) is not set in $file"
-        }
-        if {![string is double -strict $sizes($key)]} {
-            error "sizes($key) is not a number: $sizes($key)"
-        }
-    }
-
-    set fingers $sizes(mirror.fingers)
+    lassign [guard_ring::sizes {mirror.wf mirror.l mirror.fingers mirror.ratio}] wf l fingers ratio
     if {![string is integer -strict $fingers] || $fingers < 4 || $fingers % 4 != 0} {
         error "sizes(mirror.fingers) must be a positive multiple of 4, not $fingers"
     }
-    if {$sizes(mirror.ratio) != 1} {
-        error "sizes(mirror.ratio) is $sizes(mirror.ratio), the row interleaves equal devices only"
+    if {$ratio != 1} {
+        error "sizes(mirror.ratio) is $ratio, the row interleaves equal devices only"
     }
-    set width [guard_ring::nm $sizes(mirror.wf)]
-    set length [guard_ring::nm $sizes(mirror.l)]
+    set width [guard_ring::nm $wf]
+    set length [guard_ring::nm $l]
     if {$width < 420} {
-        error "finger width $sizes(mirror.wf) um is under the 0.42 um minimum"
+        error "finger width $wf um is under the 0.42 um minimum"
     }
     if {$length < 150} {
-        error "gate length $sizes(mirror.l) um is under the 0.15 um minimum"
+        error "gate length $l um is under the 0.15 um minimum"
     }
     return [list $width $length $fingers]
 }

@@ -18,34 +18,20 @@ namespace eval pair_cc {
 }
 
 proc pair_cc::read_sizes {} {
-    set file build/sizes.tcl
-    if {![file exists $file]} {
-        error "$file is missing, run the sizing script first"
-    }
-    source $file
-    foreach key {pair.wf pair.l pair.quads} {
-        if {![info exists sizes($key)]} {
-            error "sizes($key) is not set in $file"
-        }
-        if {![string is double -strict $sizes($key)]} {
-            error "sizes($key) is not a number: $sizes($key)"
-        }
-    }
-
-    set quads $sizes(pair.quads)
+    lassign [guard_ring::sizes {pair.wf pair.l pair.quads pair.fingers}] wf l quads fingers
     if {![string is integer -strict $quads] || $quads < 1} {
         error "sizes(pair.quads) must be a positive integer, not $quads"
     }
-    if {[info exists sizes(pair.fingers)] && $sizes(pair.fingers) != 8 * $quads} {
-        error "sizes(pair.fingers) is $sizes(pair.fingers), but $quads quads give [expr {8 * $quads}]"
+    if {$fingers != 8 * $quads} {
+        error "sizes(pair.fingers) is $fingers, but $quads quads give [expr {8 * $quads}]"
     }
-    set width [guard_ring::nm $sizes(pair.wf)]
-    set length [guard_ring::nm $sizes(pair.l)]
+    set width [guard_ring::nm $wf]
+    set length [guard_ring::nm $l]
     if {$width < 420} {
-        error "finger width $sizes(pair.wf) um is under the 0.42 um minimum"
+        error "finger width $wf um is under the 0.42 um minimum"
     }
     if {$length < 150} {
-        error "gate length $sizes(pair.l) um is under the 0.15 um minimum"
+        error "gate length $l um is under the 0.15 um minimum"
     }
     return [list $width $length $quads]
 }

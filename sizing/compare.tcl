@@ -26,17 +26,9 @@ proc compare::is_number {text} {
 # hand values
 
 proc compare::read_sizes {path} {
-    set text [read_text $path]
-    set interp [interp create -safe]
-    set status [catch {$interp eval $text} message]
-    if {!$status} {
-        set values [$interp eval {array get sizes}]
+    if {[catch {sizes_from_text [read_text $path]} sizes]} {
+        fail "$path: $sizes"
     }
-    interp delete $interp
-    if {$status} {
-        fail "$path: $message"
-    }
-    set sizes [dict create {*}$values]
     foreach key {pair.wf pair.l pair.fingers hand.id hand.source hand.drain hand.gm hand.vdsat hand.cgs hand.sigma
             mirror.wf mirror.l mirror.fingers mirror.ratio mirror.current mirror.load_w mirror.load_l mirror.sigma} {
         if {![dict exists $sizes $key] || ![is_number [dict get $sizes $key]]} {

@@ -61,11 +61,8 @@ proc sampling::number {text what} {
 # inputs from the sizing
 
 proc sampling::read_sizes {text} {
-    set sizes [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*set\s+sizes\(([^)]+)\)\s+(\S+)\s*$} $line -> key value]} {
-            dict set sizes $key $value
-        }
+    if {[catch {sizes_from_text $text} sizes]} {
+        fail "sizes: $sizes"
     }
     foreach key {gate.wn gate.ln gate.wp gate.lp unit.side} {
         if {![dict exists $sizes $key]} {

@@ -196,4 +196,9 @@ test built-11 {a cell that the layout does not hold} -body {
     check cap_array=[file join $root build gds pair_cc.gds]
 } -match glob -result {fail {cap_array: cannot be checked: *pair_cc.gds holds no cell cap_array} {check-layout: 0 of 1 cells pass}}
 
+test built-12 {run outside Magic} {
+    list [catch {exec [info nameofexecutable] [file join $root layout check_layout.tcl] 2>@1} output] \
+        [lindex [split $output \n] 0]
+} {1 {check-layout: Magic's gds command is missing, run the check inside Magic}}
+
 cleanupTests

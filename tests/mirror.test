@@ -347,10 +347,10 @@ proc layout_sizes {wf l fingers {ratio 1}} {
 }
 
 proc plan_from {name text} {
-    set saved $mirror_p::root
-    set mirror_p::root [layout_root $name $text]
+    set saved $guard_ring::root
+    set guard_ring::root [layout_root $name $text]
     set status [catch {mirror_p::plan} result]
-    set mirror_p::root $saved
+    set guard_ring::root $saved
     if {$status} {
         return "error: $result"
     }
@@ -403,10 +403,10 @@ test mirror-45 {common centroid of the two drains} {
 } {ibias 0 out 0}
 
 test mirror-46 {missing sizes} {
-    set saved $mirror_p::root
-    set mirror_p::root [makeDirectory plan_empty]
+    set saved $guard_ring::root
+    set guard_ring::root [makeDirectory plan_empty]
     set status [catch {mirror_p::plan} message]
-    set mirror_p::root $saved
+    set guard_ring::root $saved
     list $status [string match "*sizes.tcl is missing, run the sizing script first" $message]
 } {1 1}
 
