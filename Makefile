@@ -2,9 +2,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = guard_ring pair_cc cap_array mirror_p
+CELLS = guard_ring pair_cc cap_array mirror_p comparator
 NETLISTS = $(wildcard netlist/*.spice)
-SIZING = sizing/size.tcl sizing/text.tcl sizing/mirror.tcl
+SIZING = $(filter-out sizing/compare.tcl,$(wildcard sizing/*.tcl)) $(wildcard sizing/benches/comparator_*.sp)
 
 all: build/sizes.tcl $(CELLS:%=build/gds/%.gds)
 
@@ -14,6 +14,10 @@ build/sizes.tcl: $(SIZING) $(NETLISTS)
 
 sizes:
 	tclsh sizing/size.tcl
+
+# every comparator candidate, about ten minutes; the choice must come first
+candidates:
+	tclsh sizing/size.tcl -check 1 -candidates all
 
 build/gds/guard_ring.gds: layout/guard_ring.tcl
 	$(MAGIC) layout/guard_ring.tcl
@@ -26,6 +30,10 @@ build/gds/cap_array.gds: layout/cap_array.tcl layout/cap_array.map layout/placem
 
 build/gds/mirror_p.gds: layout/mirror_p.tcl layout/guard_ring.tcl build/sizes.tcl
 	$(MAGIC) layout/mirror_p.tcl
+
+build/gds/comparator.gds: layout/comparator.tcl layout/pair_cc.tcl layout/mirror_p.tcl layout/guard_ring.tcl \
+		build/sizes.tcl build/gds/pair_cc.gds build/gds/mirror_p.gds
+	$(MAGIC) layout/comparator.tcl
 
 check-layout: all
 	$(MAGIC) layout/check_layout.tcl
@@ -55,4 +63,4 @@ check: all
 clean:
 	rm -rf build
 
-.PHONY: all sizes test compare study check check-layout capacitance clean
+.PHONY: all sizes candidates test compare study check check-layout capacitance clean

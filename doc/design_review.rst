@@ -30,10 +30,12 @@ First review
      - serious
      - The latch has a PMOS input pair, which sees about 0.9 V to 1.1 V of
        Vsg.
-     - *planned*: headroom assertions in ``sizing/size.tcl`` at the three
-       corners with the comparator sizes, the ``decision_time`` row at every
-       corner, and the crossing study. The sizing script does not check
-       headroom yet.
+     - *now*: the comparator sizing of ``sizing/size.tcl`` asserts every
+       saturation margin (≥ 50 mV) and the latch overdrive (≥ 0.2 V) at tt,
+       ss and ff from ngspice operating points and reports the crossings
+       (least overdrive 431 mV at ss, −40 °C), with ``comparator-1`` to
+       ``comparator-8``; the ``decision_time`` row on the extracted
+       comparator at every corner. *planned*: the crossing study.
    * - R2
      - Monotonic switching raises the comparator input by 0.29 V, which
        pushes the input pair towards triode in the last decisions and gives
@@ -78,8 +80,10 @@ First review
      - Bisection with ``alterparam`` over ±100 mV to 0.5 mV, then a slow
        ramp over ±1 mV in both directions. Outside ±100 mV the bench prints
        the clamp value.
-     - *planned*: the ``offset`` row, the ``half_input_w`` fault and the
-       timing of CI on two cores.
+     - *now*: ``benches/offset.sp`` with the clamp values, tested by
+       ``tests/benches.test`` (±3 mV and ±150 mV planted), the ``offset`` row
+       on the extracted comparator, the ``half_input_w`` fault, and the CI
+       time on two cores recorded with each landing.
    * - R6
      - Kickback measured at the first comparison misses later comparisons,
        where the input pair's Cgd is larger.
@@ -93,10 +97,11 @@ First review
      - serious
      - Four contributors with a total σ of 2.1 mV and a systematic offset
        below 0.5 mV.
-     - *now*: the offset budget of ``sizing/size.tcl`` with all four
-       contributors, ``offset-1`` to ``offset-8``, and the Monte Carlo of
-       the input pair in ``sizing/compare.tcl``. *planned*: the ``offset``
-       row and ``make mc`` with 500 samples.
+     - *now*: the offset shares of five contributors (the PMOS cross pair
+       added) measured by planted threshold shifts in ``sizing/size.tcl``,
+       the systematic offset check, ``comparator-19`` to ``comparator-23``,
+       the Monte Carlo of the input pair in ``sizing/compare.tcl``, and the
+       ``offset`` row. *planned*: ``make mc`` with 500 samples.
    * - R8
      - The preamplifier needs about 0.2 ns to settle after the 16 C0 move,
        which does not fit a 0.3 ns DAC slot and costs about 2.2 pJ.
@@ -104,7 +109,9 @@ First review
      - A 0.75 ns settling window holds the DAC and the preamplifier, with the
        latch reset inside it. The tail is sized for settling.
      - *now*: the tail current from the settling budget of
-       ``sizing/size.tcl``, ``settle-1`` to ``settle-4``. *planned*: the
+       ``sizing/size.tcl``, ``settle-1`` to ``settle-4``, and the simulated
+       recovery and six-cycle check of the comparator sizing
+       (``comparator-13`` to ``comparator-18``). *planned*: the
        ``conversion_time`` row and the ``energy`` stretch row.
    * - R9
      - A spec row with a missing bench needs the key
@@ -175,7 +182,11 @@ Second review
        a threshold above the common rise. The bench times the correct output
        for each polarity and prints a failing value when the other output
        passes 50 %.
-     - *planned*: the comparator and the ``decision_time`` row.
+     - *now*: the sizing asserts the first buffer's threshold 100 mV above
+       the common rise of la and lb at tt, ss and ff, and
+       ``benches/decision.sp`` prints 99 ns when the other output passes
+       50 %, tested with swapped and stuck outputs in
+       ``tests/benches.test``; the ``decision_time`` row.
    * - S5
      - The gain row measures only the step of the 16 C0 group, so a gain
        error made by the sampling gate's channel charge is never measured.
@@ -191,3 +202,84 @@ Second review
        ``gain-12``) and the sampled-gain study, which agrees with the
        budget's scaled values within 1 %. *planned*: the ``gain_error`` row
        with the sampled gain.
+
+Simulated check and amended comparator
+--------------------------------------
+
+After the sizing landed, the first-estimate comparator was simulated at
+schematic level (C1, C2), and the amended plan was read again with short
+ngspice runs (K1 to K5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With a pfet_01v8 latch input pair at L = 0.5 µm the pair's Vsg (the
+       load's Vgs) lies below its threshold, and the latch never decides. A
+       short pfet_01v8 pair nearly misses the overdrive rule at ff.
+     - serious
+     - The latch device, loads and tail are chosen together by simulation.
+       The chosen pair is pfet_01v8_lvt at L = 1 µm.
+     - *now*: candidates ``first`` (overdrive −166 mV) and ``short`` in the
+       comparator sizing, whose overdrive assertion is tested by
+       ``comparator-5`` and ``comparator-6``; the ``decision_time`` row.
+   * - C2
+     - The hand model gave a preamplifier gain of 2.34 where simulation
+       gives 1.15, because it left out the load's body effect and real
+       inversion level.
+     - serious
+     - The gain comes from ngspice, and the hand model takes gms = n·gm of
+       the load from a sweep at the output level.
+     - *now*: ``comparator-32`` (hand gain 3.42 against 3.53 simulated at
+       tt, within 15 %).
+   * - K1
+     - After a full steer during sampling, a −0.5 LSB residue took 1.01 ns
+       to recover at ss, and code 47 read 48.
+     - serious
+     - An nfet equalises the preamplifier outputs for about 0.3 ns after
+       clkc falls. The sizing's recovery run asserts the right sign and a
+       quarter-LSB settling inside the 0.75 ns window.
+     - *now*: the recovery assertion (0.608 ns at ss, 1.55 ns without the
+       equaliser), ``comparator-13`` to ``comparator-18``. *planned*: the
+       ``carry_codes`` row at ss.
+   * - K2
+     - At each latch reset the lvt pair's gate charge pulls the preamplifier
+       outputs down, the input pair leaves saturation and the plates dip by
+       2.39 mV.
+     - serious
+     - The sizing checks the lowest preamplifier output during six
+       comparisons against the tail node plus Vdsat, and the kickback on
+       floating 2.2 pF plates against 1.5 mV.
+     - *now*: kickback of the chosen comparator 0.95 mV at ss and 1.47 mV
+       at ss with 1.5 V, ``comparator-9`` and ``comparator-10``.
+       *planned*: the ``kickback`` row on ``sar_backend``.
+   * - K3
+     - gm-ratio referral of the latch and load terms is wrong in both
+       directions, and the PMOS cross pair has no row.
+     - serious
+     - Each share is a planted threshold shift's sensitivity times the
+       kit's σ, with the cross pair as a fifth row, checked by a
+       Monte Carlo.
+     - *now*: shares total 2.062 mV, against σ 2.14 mV from a 40-sample
+       Monte Carlo at ss (schematic, ``signoff sim``); the ``offset`` row.
+   * - K4
+     - The energy stretch row is out of reach: the latch and buffers and
+       the preamplifier take about 5 pJ per conversion at tt.
+     - moderate (stretch)
+     - The row is measured with its breakdown and stays a stretch.
+     - *now*: the sizing reports 4.52 pJ at tt over six comparisons.
+       *planned*: the ``energy`` stretch row on ``sar_backend``.
+   * - K5
+     - The offset method needs about 90 cycles a sample, about 23 minutes
+       of CI on two cores.
+     - moderate
+     - Bisection to 0.5 mV and a 0.1 mV ramp over ±1 mV, about 50 cycles.
+     - *now*: ``benches/offset.sp`` (9 bisection cycles and 41 ramp
+       cycles) and the CI time recorded with this landing.
+

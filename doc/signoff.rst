@@ -14,7 +14,8 @@ kit ``sky130``.
 Each listed cell is checked for DRC (the kit's KLayout deck and Magic's full
 rules), LVS against its hand-written netlist (Magic extraction and netgen),
 and extraction of the netlist with parasitics that the benches simulate.
-The cells are ``pair_cc``, ``guard_ring``, ``cap_array`` and ``mirror_p``.
+The cells are ``pair_cc``, ``guard_ring``, ``cap_array``, ``mirror_p`` and
+``comparator``.
 ``cap_array`` is extracted with capacitance only (``parasitics = "c"``),
 because Magic's resistance extraction fails on cells without MOS devices,
 and the others with resistance too.
@@ -50,6 +51,26 @@ Corners
      - 1.98 V
      - −40 °C
      - low
+
+Benches
+-------
+
+Two benches run on the extracted ``comparator``, both described in the
+comparator chapter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Deck
+     - Rows
+   * - ``offset``
+     - ``benches/offset.sp``
+     - ``offset`` (ss, 40 samples, mean ± 3σ within ±9 mV) and the stretch
+       row ``offset_1v5`` (the same at 1.5 V)
+   * - ``decision``
+     - ``benches/decision.sp``
+     - ``decision_time`` (tt, ss and ff, at most 1.5 ns)
 
 Pending list
 ------------
@@ -88,3 +109,16 @@ run does not catch fails the sign-off.
      - the tap diffusion of the ring of ``pair_cc`` cut across its left side
        for 0.5 µm, so that LVS still passes
      - ``make check-layout``, which prints ``guard ring open``
+   * - ``half_input_w``
+     - device A of ``pair_cc`` conducts on half its width: the gates of its
+       four upper-row fingers are strapped to the source net in layout and
+       netlist alike, so LVS still passes
+     - ``spec:offset``
+   * - ``short_outputs``
+     - a metal2 bar joins the outp and outn lines of the comparator
+     - ``lvs``
+
+The ``half_input_w`` copy is rebuilt with ``make -o build/sizes.tcl``. The
+sizing's own comparator runs simulate the pair netlist and reject the
+planted pair (the decision at 1 mV goes the wrong way), so the copy keeps the
+sizes it was given and remakes only the layouts.

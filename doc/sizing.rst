@@ -51,32 +51,14 @@ side s has C = ca·(s + dw)².
 Offset budget
 -------------
 
-The comparator's input-referred offset is held to σ ≤ 2.1 mV by four
-contributors, each sized to its share. A pair of devices of total gate area
-W·L has σ(ΔVth) = √2·A·f/√(W·L).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Contributor
-     - Share
-     - Referred to the input by
-   * - preamplifier input pair
-     - 1.5 mV
-     - 1
-   * - preamplifier loads
-     - 0.9 mV
-     - gm2/gm1
-   * - latch input pair (pfet_01v8)
-     - 1.0 mV
-     - the preamplifier gain
-   * - latch regenerative pair (nfet_01v8)
-     - 0.6 mV
-     - the preamplifier gain times a latch gain of 4
-
-The latch gain of 4 is a first estimate, to be replaced by the simulated
-value when the comparator is built. The loads, the latch pair and the
-regenerative pair are first estimates in the same sense.
+The comparator's input-referred offset is held to σ ≤ 2.1 mV with a
+systematic offset below 0.5 mV. The input pair is sized by hand to a share of
+1.5 mV: a pair of devices of total gate area W·L has
+σ(ΔVth) = √2·A·f/√(W·L). The other contributors (loads, latch input pair,
+PMOS and NMOS cross pairs) are not referred by gm ratios, which were wrong in
+both directions (finding K3). Their shares are measured by planted threshold
+shifts in the comparator's own sizing, described in the comparator chapter,
+and the total of all five shares is the sizing's offset check.
 
 Preamplifier
 ------------
@@ -90,6 +72,12 @@ width follows from the offset share for each gate length in
 (two where the finger would exceed 6 µm), and the length with the highest
 gm1 per unit of input capacitance is chosen. Gain, settling and tail current
 are iterated together.
+
+This budget fixes only the input pair and the tail current. Its gain of 2.34
+is a first estimate that the simulation contradicted (1.15 with the
+first-estimate loads, finding C2), so no later budget uses it. The loads are
+chosen by the comparator's simulated sizing, whose gain comes from ngspice
+and is compared there with a mended hand model.
 
 The hand model is the charge-based EKV interpolation. Its slope factor n and
 specific current per square are fitted at each length from an ngspice sweep
@@ -141,8 +129,9 @@ Bias mirror
 -----------
 
 The pfet_01v8 mirror carries 10 µA in its reference and gives the same
-current to one unit of the future tail mirror, an nfet_01v8 diode of 2 µm by
-1 µm taken as a first estimate until the comparator is sized. The kit models
+current to one unit of the tail mirror, taken here as an nfet_01v8 diode of
+2 µm by 1 µm. The comparator's diode is 4 µm by 1 µm, whose lower Vgs only
+adds headroom. The kit models
 only threshold mismatch, so the ratio's relative error has
 
 - σ(ΔI/I) = (gm/Id)·A·√(1/(W·L)ref + 1/(W·L)out)
@@ -236,14 +225,15 @@ gives the same values.
      - 8 fingers of 5.35 µm, L = 0.35 µm (W = 42.8 µm)
    * - input pair operating point
      - 48.9 µA, gm 1.028 mS, IC 0.44, Vdsat 71.9 mV, Cgs 69.1 fF
-   * - preamplifier
-     - gain 2.34, gm2 0.440 mS, τ 0.216 ns, tail 97.8 µA
-   * - offset σ: pair, loads, latch, regenerative pair
-     - 1.498, 0.845, 1.000, 0.600 mV
+   * - preamplifier budget
+     - gain 2.34, gm2 0.440 mS, τ 0.216 ns, tail 97.8 µA (mirrored as
+       100 µA)
+   * - offset σ: pair, loads, latch, PMOS cross pair, NMOS cross pair
+     - 1.492, 0.395, 0.893, 0.806, 0.650 mV (measured shares)
    * - offset σ total
-     - 2.078 mV (largest: input pair)
-   * - loads, latch pair, regenerative pair (first estimates)
-     - 14.2/0.5, 25.15/0.5, 10.1/0.15 µm
+     - 2.062 mV (largest: input pair)
+   * - comparator
+     - candidate ``matched``, see the comparator chapter
    * - unit capacitor
      - 5.75 µm square, 69.6 fF, 32·C0 = 2.228 pF
    * - Cp per side

@@ -147,7 +147,7 @@ test read-5 {scaled to nm} {
 
 test built-1 {every clean cell passes} -constraints mirror -body {
     check ""
-} -result {pass {guard_ring: 0 dummies and 1 rings as planned} {pair_cc: 4 dummies and 1 rings as planned} {cap_array: 36 dummies and 0 rings as planned} {mirror_p: 2 dummies and 1 rings as planned} {check-layout: 4 of 4 cells pass}}
+} -result {pass {guard_ring: 0 dummies and 1 rings as planned} {pair_cc: 4 dummies and 1 rings as planned} {cap_array: 36 dummies and 0 rings as planned} {mirror_p: 2 dummies and 1 rings as planned} {check-layout: 5 of 5 cells pass}}
 
 test built-2 {array dummy removed} -body {
     set dummy [planned [cap_array::plan] "site 0 6"]

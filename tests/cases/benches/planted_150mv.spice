@@ -1,0 +1,4 @@
+.subckt comparator inp inn clkc outp outn ibias vdd vss
+vplanted inp planted 150m
+xcore planted inn clkc outp outn ibias vdd vss comparator_core
+.ends

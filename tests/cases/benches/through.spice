@@ -1,0 +1,3 @@
+.subckt comparator inp inn clkc outp outn ibias vdd vss
+xcore inp inn clkc outp outn ibias vdd vss comparator_core
+.ends
