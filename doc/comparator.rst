@@ -526,10 +526,19 @@ Benches
 
 ``benches/offset.sp`` prints ``offset_mv``. At the 0.9 V input common mode it
 bisects the differential input over ±100 mV with ``alterparam`` and
-``reset``, one 4 ns clkc cycle each, to below 0.5 mV (nine decisions). It
-then ramps the input by 0.1 mV per cycle from 1 mV below that point to 1 mV
-above and back (41 cycles in one transient). The offset is the mean of the
-upward and downward switching points. A search that ran off an end of the
+``reset`` to below 0.5 mV (nine steps). Each step runs two 4 ns clkc cycles
+and reads the second decision. It then ramps the input by 0.1 mV per cycle
+from 1 mV below that point to 1 mV above and back (41 cycles in one
+transient, after one cycle that is not read). The offset is the mean of the
+upward and downward switching points.
+
+The first decision after the operating point and every later one, which
+follows an equaliser pulse, have different thresholds on the extracted cell.
+In one sample at ss the preamplifier's differential output 2 ns after the
+pulse was 7.2 mV against 10.4 mV at the operating point for the same input,
+about 1.2 mV input-referred, and at 1.5 V the gap exceeded the ramp's ±1 mV
+in five of 40 samples when the bisection read the first decision. Both the
+search and the ramp therefore read decisions that follow a pulse. A search that ran off an end of the
 range prints that end (±100 mV), and a ramp without both switching points
 prints 999 mV, so the row fails instead of the run being void.
 
@@ -588,4 +597,48 @@ mirror images and that every row has its planned dummies.
 Sign-off figures
 ----------------
 
-SIGNOFF_TABLE
+The figures below are from ``signoff run signoff/sar_backend.toml`` in
+``.ci/run`` on a fresh clone of commit 2d10220, confined to two cores.
+The comparator is extracted with capacitance only
+(``parasitics = "c"``). With resistance the extracted cell holds about
+2,800 resistors (1,700 of them on vss, mostly in the ``pair_cc`` ring), and
+one offset sample at ss takes about 3.3 minutes against 15 s, so the 120
+samples of the two offset rows and the ``half_input_w`` fault would take
+several hours on two cores. On one sample the rc netlist gave an offset of
+−0.045 mV and a decision time of 1.36 ns at ss against +0.045 mV and
+1.27 ns with capacitance only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Figure
+     - Limit
+   * - ``offset``, 40 samples
+     - ss
+     - mean −0.71 mV, σ 2.37 mV, mean − 3σ −7.83 mV, mean + 3σ +6.40 mV
+     - within ±9 mV
+   * - ``decision_time`` (outp, outn)
+     - tt
+     - 0.989 ns, 0.988 ns
+     - ≤ 1.5 ns
+   * -
+     - ss
+     - 1.271 ns, 1.269 ns
+     - ≤ 1.5 ns
+   * -
+     - ff
+     - 0.759 ns, 0.759 ns
+     - ≤ 1.5 ns
+   * - ``offset_1v5`` (stretch), 40 samples
+     - ss at 1.5 V
+     - mean −0.77 mV, σ 2.58 mV, mean − 3σ −8.51 mV, mean + 3σ +6.98 mV
+     - within ±9 mV
+
+The σ on the extracted cell is 11 % above the schematic Monte Carlo (2.14 mV)
+and 15 % above the sum of the shares (2.06 mV). The row passes with 1.2 mV
+to spare, which is less than the plan's target of σ ≤ 2.1 mV with a
+systematic offset below 0.5 mV would give. Both faults of the comparator are
+caught in the same run: ``half_input_w`` fails the ``offset`` row and
+``short_outputs`` fails LVS with outp and outn shorted.

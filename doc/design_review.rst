@@ -228,7 +228,9 @@ ngspice runs (K1 to K5).
        The chosen pair is pfet_01v8_lvt at L = 1 µm.
      - *now*: candidates ``first`` (overdrive −166 mV) and ``short`` in the
        comparator sizing, whose overdrive assertion is tested by
-       ``comparator-5`` and ``comparator-6``; the ``decision_time`` row.
+       ``comparator-5`` and ``comparator-6``; the ``decision_time`` row on
+       the extracted comparator (1.27 ns at ss, 0.99 ns at tt, 0.76 ns at
+       ff).
    * - C2
      - The hand model gave a preamplifier gain of 2.34 where simulation
        gives 1.15, because it left out the load's body effect and real
@@ -267,7 +269,9 @@ ngspice runs (K1 to K5).
        kit's σ, with the cross pair as a fifth row, checked by a
        Monte Carlo.
      - *now*: shares total 2.062 mV, against σ 2.14 mV from a 40-sample
-       Monte Carlo at ss (schematic, ``signoff sim``); the ``offset`` row.
+       Monte Carlo at ss (schematic, ``signoff sim``); the ``offset`` row on
+       the extracted comparator, met with σ 2.37 mV and a mean of −0.71 mV
+       (mean − 3σ −7.83 mV).
    * - K4
      - The energy stretch row is out of reach: the latch and buffers and
        the preamplifier take about 5 pJ per conversion at tt.

@@ -13,5 +13,6 @@ preamplifier of section II.C and a StrongARM latch.
 
    sizing
    primitives
+   comparator
    signoff
    design_review
