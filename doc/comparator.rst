@@ -415,6 +415,13 @@ The sizing holds 0.5 mV of the 2 mV row for the DAC and wiring, so the
 assertion is 1.5 mV at tt, ss and ff. The 1.5 V figure is reported for the
 stretch supply.
 
+The figure was checked once by a second method at ss: with both inputs held
+by voltage sources instead of floating plates, the largest excursion of the
+charge drawn from either source over the same six comparisons, divided by
+2.2 pF, is 0.964 mV against 0.942 mV on the floating plate (a run of the
+sizing's kickback deck with the sampling switches replaced by sources, made
+once and not part of CI).
+
 Offset
 ------
 
