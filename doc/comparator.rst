@@ -524,9 +524,16 @@ source at 0.7 V (the output level) and its current per square, and n from
 the same sweep's subthreshold slope. For the chosen sizes it gives a gain of
 3.42 at tt against 3.53 simulated. The output node's capacitance (the latch
 gate, the load's gate to source and the pair's overlap, 114 fF) over gms
-gives τ = 0.297 ns, so the quarter-LSB settling after the zero crossing takes
-τ·ln 2 = 0.206 ns against 0.232 ns simulated at tt. ``tests/comparator.test``
+gives τ = 0.371 ns, so the quarter-LSB settling after the zero crossing takes
+τ·ln 2 = 0.257 ns against 0.232 ns simulated at tt. ``tests/comparator.test``
 (``comparator-32`` and ``comparator-33``) holds both within 15 %.
+
+The operating-point deck also runs an AC analysis with the latch in reset,
+as in the settling window. It gives the same gain (3.53 at tt, 3.54 at ss,
+3.31 at ff) and a bandwidth of 618 MHz at tt, 474 MHz at ss and 784 MHz at
+ff, a time constant of 0.26 ns at tt. It is shorter than the hand τ because
+the latch input pair is off in reset, while the hand capacitance counts its
+gate as in saturation.
 
 Benches
 -------

@@ -454,7 +454,7 @@ proc size::evaluate_candidate {candidate context all} {
         foreach key {overdrive_a overdrive_b} side {a b} {
             dict set overdrives "$where latch $side" [need $figures $key "operating point at $where"]
         }
-        foreach key {gain output_level threshold pair_vdsat} {
+        foreach key {gain gain_ac bandwidth output_level threshold pair_vdsat} {
             dict set result op $where $key [need $figures $key "operating point at $where"]
         }
     }
@@ -750,6 +750,10 @@ proc size::comparator_report {result} {
     lappend lines [format "  latch overdrive    %.1f mV least, at %s" [expr {$value * 1e3}] $where]
     lappend lines [format "  preamplifier gain  %.2f tt, %.2f ss, %.2f ff; hand %.2f at tt" \
         [dict get $chosen op tt gain] [dict get $chosen op ss gain] [dict get $chosen op ff gain] [dict get $hand gain]]
+    lappend lines [format "  small signal       gain %.2f, bandwidth %.0f MHz at tt; %.2f, %.0f MHz at ss; hand tau %.3f ns" \
+        [dict get $chosen op tt gain_ac] [expr {[dict get $chosen op tt bandwidth] / 1e6}] \
+        [dict get $chosen op ss gain_ac] [expr {[dict get $chosen op ss bandwidth] / 1e6}] \
+        [expr {[dict get $hand tau] * 1e9}]]
     set recovery [dict get $chosen recovery]
     lappend lines [format "  recovery at ss     right sign %.3f ns, quarter lsb %.3f ns, decision %.3f ns" \
         [expr {([dict get $recovery zero_at] - 4.05e-9) * 1e9}] [expr {([dict get $recovery quarter_at] - 4.05e-9) * 1e9}] \

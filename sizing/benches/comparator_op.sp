@@ -2,7 +2,7 @@
 vdd vdd 0 {vdd}
 ib ibias 0 10u
 vcm cm 0 0.9
-vd d 0 0
+vd d 0 dc 0 ac 1
 ep inp cm d 0 0.5
 en inn cm d 0 -0.5
 vc clkc 0 {vdd}
@@ -38,5 +38,15 @@ alter vd dc = -1m
 op
 let gain = (op2.up - v(xdut.db) + v(xdut.da)) / 2m
 print gain
+
+* small-signal gain and bandwidth with the latch in reset, as in the
+* settling window
+alter vd dc = 0
+alter vc dc = 0
+ac dec 40 1e6 1e11
+let response = abs(v(xdut.db) - v(xdut.da))
+meas ac gain_ac find response at=1e6
+let corner = gain_ac / sqrt(2)
+meas ac bandwidth when response=$&corner fall=1
 .endc
 .end
