@@ -129,7 +129,7 @@ the chosen input pair and bias mirror, in stages, cheapest first:
 
 #. operating points at tt, ss and ff and at the crossings (ss and ff at
    −40 °C and 125 °C with 1.62 V): the saturation margin Vds − Vdsat of the
-   tail, both input devices and the mirror output, the overdrive Vsg − |Vth|
+   tail, both input devices and the mirror output, the overdrive Vsg − \|Vth\|
    of the latch input pair with the latch decided, the gain from two
    operating points at ±1 mV, the output level and the buffer threshold;
 #. transients: the recovery at ss, the decision at 1 mV at every corner and

@@ -138,7 +138,7 @@ only threshold mismatch, so the ratio's relative error has
 
 with A = 5.856 mV·µm and gm/Id from the operating point of each candidate in
 ngspice at tt, ss and ff. The mirror must hold σ ≤ 1 % at all three corners,
-and |Vds| − |Vdsat| ≥ 50 mV of the output device at ss and ff with the diode
+and \|Vds\| − \|Vdsat\| ≥ 50 mV of the output device at ss and ff with the diode
 as its load. The circuit that draws the current out of ``ibias`` needs room
 as well: with the two rules alone the smallest mirror puts ``ibias`` below
 vss at ss. The sizing therefore also holds the ``ibias`` node 50 mV above the
