@@ -283,10 +283,11 @@ proc size::check_sized {text rules path} {
 
 # runs
 
+# template is a deck's path from the repository root
 proc size::comparator_deck {template corner substitutions} {
     variable root
     lassign $corner name process vdd temperature
-    set text [read_text [file join $root sizing benches $template] "deck template"]
+    set text [read_text [file join $root $template] "deck template"]
     set lines [split [string map $substitutions $text] \n]
     if {[regexp {@[A-Z_]+@} [join $lines \n] token]} {
         fail "$template: $token is not substituted"
@@ -439,7 +440,7 @@ proc size::evaluate_candidate {candidate context all} {
     # operating points
     set runs {}
     foreach corner [comparator_corners] {
-        lappend runs [start_comparator_run comparator_${name}_op_[lindex $corner 0] comparator_op.sp $corner \
+        lappend runs [start_comparator_run comparator_${name}_op_[lindex $corner 0] sizing/benches/comparator_op.sp $corner \
             $threshold_model $netlists]
     }
     set ops [finish_runs $runs]
@@ -476,25 +477,25 @@ proc size::evaluate_candidate {candidate context all} {
     set stop [expr {4.05e-9 + $window + 3e-9}]
     set residue [expr {-$residue_lsb * $lsb}]
     set band [expr {$band_lsb / $residue_lsb}]
-    set runs [list [start_comparator_run comparator_${name}_recovery comparator_recovery.sp $ss \
+    set runs [list [start_comparator_run comparator_${name}_recovery sizing/benches/comparator_recovery.sp $ss \
         [list @RESIDUE@ [format %g $residue] @BAND@ [format %g $band] @WINDOW@ [format %g $window] @STOP@ [format %g $stop] \
             @HALF@ [format %g $half] @WINDOW_END@ [format %g [expr {4e-9 + $window}]] \
             @RIGHT@ outn @WRONG@ outp] $netlists]]
     set tt [spec_corner tt]
-    lappend runs [start_comparator_run comparator_${name}_recovery_tt comparator_recovery.sp $tt \
+    lappend runs [start_comparator_run comparator_${name}_recovery_tt sizing/benches/comparator_recovery.sp $tt \
         [list @RESIDUE@ [format %g $residue] @BAND@ [format %g $band] @WINDOW@ [format %g $window] @STOP@ [format %g $stop] \
             @HALF@ [format %g [expr {[lindex $tt 2] / 2.0}]] @WINDOW_END@ [format %g [expr {4e-9 + $window}]] \
             @RIGHT@ outn @WRONG@ outp] $netlists]
     foreach corner [comparator_corners] {
-        lappend runs [start_comparator_run comparator_${name}_decision_[lindex $corner 0] comparator_decision.sp \
-            $corner [list @HALF@ [format %g [expr {[lindex $corner 2] / 2.0}]]] $netlists]
+        lappend runs [start_comparator_run comparator_${name}_decision_[lindex $corner 0] benches/decision.sp \
+            $corner {} $netlists]
     }
     set kick_corners [lmap corner $corners {lrange $corner 0 3}]
     foreach vdd $kick_supplies {
         lappend kick_corners [list ss_[string map {. v} $vdd] ss $vdd 125]
     }
     foreach corner $kick_corners {
-        lappend runs [start_comparator_run comparator_${name}_kick_[lindex $corner 0] comparator_kick.sp \
+        lappend runs [start_comparator_run comparator_${name}_kick_[lindex $corner 0] sizing/benches/comparator_kick.sp \
             $corner [list @PLATE@ [format %g $plate_cap]] $netlists]
     }
     set transients [finish_runs $runs]
@@ -502,13 +503,12 @@ proc size::evaluate_candidate {candidate context all} {
     set recovery [dict get $transients comparator_${name}_recovery]
     dict set result recovery $recovery
     dict set result recovery_tt [dict get $transients comparator_${name}_recovery_tt]
+    # the bench prints 99 ns for a wrong or missing decision
     set decisions [dict create]
-    set wrong [dict create]
     foreach corner [comparator_corners] {
         set where [lindex $corner 0]
         set figures [dict get $transients comparator_${name}_decision_$where]
-        dict set decisions $where [expr {[dict exists $figures decision] ? [dict get $figures decision] : 1.0}]
-        dict set wrong $where [expr {[need $figures wrong_peak "decision at $where"] / [lindex $corner 2]}]
+        dict set decisions $where [expr {1e-9 * [need $figures tdec_ns "decision at $where"]}]
     }
     dict set result decisions $decisions
     set kicks [dict create]
@@ -538,7 +538,6 @@ proc size::evaluate_candidate {candidate context all} {
         [list recovery [list check_recovery $recovery $window $half]] \
         [list cycles [list check_cycles $decision_at_residue $window $logic_delay $cycles $conversion_window]] \
         [list decision [list check_at_most "decision time" [{*}$asserted $decisions $spec_names] $decision_row 1e9 ns]] \
-        [list wrong_output [list check_at_most "wrong output" [{*}$asserted $wrong $spec_names] 0.5 1 "of vdd"]] \
         [list kickback [list check_at_most "kickback" [{*}$asserted $kicks $spec_names] \
             [expr {$kick_row - $kick_margin}] 1e3 mV]] \
         [list reset_room [list check_at_least "room above the pair's vdsat at reset" $rooms 0.0]] \
@@ -555,7 +554,7 @@ proc size::evaluate_candidate {candidate context all} {
     }
     set runs {}
     dict for {group lines} $plants {
-        lappend runs [start_comparator_run comparator_${name}_offset_$group comparator_offset.sp $ss \
+        lappend runs [start_comparator_run comparator_${name}_offset_$group sizing/benches/comparator_offset.sp $ss \
             [list @PLANT@ $lines @RANGE@ [format %g $offset_range] @STEPS@ $offset_steps] $netlists]
     }
     set offsets [finish_runs $runs]

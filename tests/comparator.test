@@ -159,8 +159,8 @@ test comparator-29 {a device under no rule fails} {
 
 test comparator-30 {a template token left over fails} {
     set size::pdk_root /nowhere
-    sizing_error {size::comparator_deck comparator_recovery.sp {ss ss 1.62 125} {@RESIDUE@ -9.375e-3}}
-} {comparator_recovery.sp: @BAND@ is not substituted}
+    sizing_error {size::comparator_deck sizing/benches/comparator_recovery.sp {ss ss 1.62 125} {@RESIDUE@ -9.375e-3}}
+} {sizing/benches/comparator_recovery.sp: @BAND@ is not substituted}
 
 test comparator-31 {figures read from measure and print lines} {
     size::figures "decision            =  7.19e-10 targ=  7.7e-09 trig=  7.0e-09\ngain = 3.4\nkick_p = none\nNo. of Data Rows : 1932"
