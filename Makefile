@@ -2,9 +2,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS = guard_ring pair_cc cap_array mirror_p comparator
+CELLS = guard_ring pair_cc cap_array mirror_p comparator cdac
 NETLISTS = $(wildcard netlist/*.spice)
-SIZING = $(filter-out sizing/compare.tcl,$(wildcard sizing/*.tcl)) $(wildcard sizing/benches/comparator_*.sp) benches/decision.sp
+SIZING = $(filter-out sizing/compare.tcl sizing/top_plate.tcl,$(wildcard sizing/*.tcl)) $(wildcard sizing/benches/comparator_*.sp) benches/decision.sp
 
 all: build/sizes.tcl $(CELLS:%=build/gds/%.gds)
 
@@ -35,6 +35,10 @@ build/gds/comparator.gds: layout/comparator.tcl layout/pair_cc.tcl layout/mirror
 		build/sizes.tcl build/gds/pair_cc.gds build/gds/mirror_p.gds
 	$(MAGIC) layout/comparator.tcl
 
+build/gds/cdac.gds: layout/cdac.tcl layout/cap_array.tcl layout/comparator.tcl layout/pair_cc.tcl layout/mirror_p.tcl \
+		layout/guard_ring.tcl build/sizes.tcl build/gds/cap_array.gds
+	$(MAGIC) layout/cdac.tcl
+
 check-layout: all
 	$(MAGIC) layout/check_layout.tcl
 
@@ -42,6 +46,12 @@ check-layout: all
 capacitance: all
 	signoff extract signoff/sar_backend.toml cap_array
 	tclsh benches/capacitance.tcl -hand build/sizes.tcl build/extracted/cap_array.spice
+
+# hand Cp against the extracted cdac and comparator, and the 16 C0 step
+# against the linearity bench, about one minute
+top-plate: all
+	signoff extract signoff/sar_backend.toml cdac comparator
+	tclsh sizing/top_plate.tcl
 
 test: build/sizes.tcl
 	tclsh tests/all.tcl
@@ -58,9 +68,11 @@ check: all
 	$(MAGIC) layout/check_layout.tcl
 	signoff extract signoff/sar_backend.toml cap_array
 	tclsh benches/capacitance.tcl -hand build/sizes.tcl build/extracted/cap_array.spice
+	signoff extract signoff/sar_backend.toml cdac comparator
+	tclsh sizing/top_plate.tcl
 	signoff run signoff/sar_backend.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all sizes candidates test compare study check check-layout capacitance clean
+.PHONY: all sizes candidates test compare study check check-layout capacitance top-plate clean

@@ -46,8 +46,14 @@ First review
      - *now*: ``cap_array`` draws the 16 C0 to 2 C0 groups as halves with a
        bottom-plate port each, checked by ``place-2`` of
        ``tests/placement.test`` and by LVS against
-       ``netlist/cap_array.spice``. *planned*: the ``carry_codes`` row at tt
-       and ss, and the linearity bench on the split algorithm.
+       ``netlist/cap_array.spice``. ``cdac`` drives each half with its own
+       driver, and the linearity bench (``benches/linearity.tcl``) runs the
+       split algorithm on both sides with the extracted weights: the ``dnl``
+       and ``inl`` rows at tt, ss and ff (dnl +0.0053, +0.0046 and +0.0061 LSB,
+       inl −0.0053, −0.0046 and +0.0061 LSB), and the
+       ``msb_unit_design`` fault. *planned*: the ``carry_codes`` row at tt
+       and ss, the only one that sees a threshold that moves with the common
+       mode.
    * - R3
      - Near 0.9 V the standard-threshold sampling gate does not conduct at
        ss, −40 °C, and the NMOS barely conducts at ss, 125 °C.
@@ -66,12 +72,12 @@ First review
      - C0 is the smallest square that holds the gain error within ±2 % at
        both capacitor corners, with Cp estimated from the input pair and
        the sampling gate.
-     - *now*: the gain budget of ``sizing/size.tcl`` and ``gain-1`` to
-       ``gain-9``. ``make capacitance`` reads the extracted ``cap_array``
-       and reports each group's capacitance and each top plate's parasitic
-       capacitance: 34.7 fF a side within the array alone, against the
-       10 fF of wiring in the hand Cp. *planned*: the ``gain_error`` row on ``sar_backend`` at
-       every corner and the ``carry_codes`` row.
+     - *now*: the gain budget of ``sizing/size.tcl``, now held to ±1.5 %
+       (−1.45 % at cap low with 8.50 µm units), and ``gain-1`` to ``gain-9``.
+       ``sizing/top_plate.tcl`` in ``make check`` compares the hand Cp with
+       the extracted ``cdac`` and comparator within 15 % (262.5 fF against
+       253.6 fF, D1). *planned*: the ``gain_error`` row on ``sar_backend``
+       at every corner and the ``carry_codes`` row.
    * - R5
      - A ramp sized for the healthy spread cannot find the offset of the
        ``half_input_w`` fault, so the run is void, and a wider ramp is far
@@ -287,3 +293,32 @@ ngspice runs (K1 to K5).
      - *now*: ``benches/offset.sp`` (9 bisection cycles and 41 ramp
        cycles) and the CI time recorded with this landing.
 
+CDAC check
+----------
+
+When the CDAC was extracted, its top-plate capacitance was compared with the
+hand Cp that chooses C0 (D1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The hand Cp was 166.8 fF against 246 fF from the extracted cdac and
+       comparator at 7.75 µm units (ratio 1.47). The pair's closed-form input
+       capacitance was 104.1 fF against 127.2 fF simulated and 149.5 fF
+       extracted, and the 10 fF of wiring stood against about 66 fF in the
+       array and gate and 22 fF at the comparator's inputs. With the low Cp
+       the hand gain error would have left nothing of the row.
+     - serious
+     - The sizing takes the chosen comparator's simulated input capacitance
+       and a wiring term that grows with the unit side, and holds the wiring
+       at its nominal value over the corners. C0 grew to 8.50 µm.
+     - *now*: ``sizing/top_plate.tcl`` in ``make check`` (ratio 0.966 on
+       both sides) and ``tests/top_plate.test``. *planned*: the
+       ``gain_error`` row on ``sar_backend``.

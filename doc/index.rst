@@ -14,5 +14,6 @@ preamplifier of section II.C and a StrongARM latch.
    sizing
    primitives
    comparator
+   cdac
    signoff
    design_review

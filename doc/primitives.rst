@@ -98,8 +98,8 @@ cap_array
 ---------
 
 The differential unit-capacitor array of the CDAC. It holds 100
-cap_mim_m3_1 squares of the side that ``sizing/size.tcl`` gives (5.75 µm,
-69.6 fF at nominal capacitance) on a 10 by 10 grid: 64 active units in the
+cap_mim_m3_1 squares of the side that ``sizing/size.tcl`` gives (8.50 µm,
+149.65 fF at nominal capacitance) on a 10 by 10 grid: 64 active units in the
 8 by 8 core and a ring of 36 dummy units around it. Each side holds the
 halves a and b of the 16 C0, 8 C0, 4 C0 and 2 C0 groups, the 1 C0 unit and
 the termination unit, 32 units in all. The top plates (capm) of a side are
@@ -259,11 +259,11 @@ The hand comparison holds the MIM part of each group to ca·(s + dw)²·N at
 nominal capacitance within ±2 %, and the total to the same plus the metal4
 cover of each unit. Magic counts the metal4 over a MIM as metal4 to metal3
 overlap although the capm lies between them and shields it. At the kit's
-nominal 84.03 aF/µm² the 5.36 µm cover gives 2.414 fF per unit, and its edges
-add about 0.8 fF more, so the extracted total of every group is 4.6 % to
-4.75 % above the MIM value. The excess is the same per unit within 0.1 %, so
+nominal 84.03 aF/µm² the 8.11 µm cover gives 5.527 fF per unit, and its edges
+add about 1.1 fF more, so the extracted total of every group is 4.4 % to
+4.5 % above the MIM value. The excess is the same per unit within 0.1 %, so
 it scales every weight alike and leaves the linearity unchanged. The values
-below are from ``make capacitance`` at this revision.
+below are from ``make capacitance`` at this revision (8.50 µm units).
 
 .. list-table::
    :header-rows: 1
@@ -274,36 +274,39 @@ below are from ``make capacitance`` at this revision.
      - Extracted total
      - Total ratio (with cover)
    * - 16a, each side
-     - 556.96 fF
+     - 1197.16 fF
      - 1.0000
-     - 583.36 fF
-     - 1.0123
+     - 1250.97 fF
+     - 1.0077
    * - 16b
-     - 556.96 fF
+     - 1197.16 fF
      - 1.0000
-     - 582.35 fF
-     - 1.0106
+     - 1249.59 fF
+     - 1.0066
    * - 8a, 8b
-     - 278.48 fF
+     - 598.58 fF
      - 1.0000
-     - 291.36, 291.35 fF
-     - 1.0112
+     - 624.97, 624.93 fF
+     - 1.0069, 1.0068
    * - 4a, 4b
-     - 139.24 fF
+     - 299.29 fF
      - 1.0000
-     - 145.70, 145.86 fF
-     - 1.0113, 1.0124
+     - 312.48, 312.54 fF
+     - 1.0069, 1.0071
    * - 2a, 2b, 1 C0, termination
-     - 69.62 fF
+     - 149.65 fF
      - 1.0000
-     - 72.85 to 72.92 fF
-     - 1.0113 to 1.0122
+     - 156.23 to 156.27 fF
+     - 1.0068 to 1.0071
 
-The largest deviation of a weight per unit from its side's mean is +0.096 %
-(4b, both sides). Each top plate has 15.57 fF to ``vss``, 8.51 fF to the
-substrate, 9.92 fF to the other top plate and 0.75 fF in all to the other
-side's bottom plates (at most 0.19 fF, to 16b). The coupling between the top
+The largest deviation of a weight per unit from its side's mean is +0.068 %
+(16a, both sides). Each top plate has 21.93 fF to ``vss``, 11.89 fF to the
+substrate, 14.12 fF to the other top plate and 0.95 fF in all to the other
+side's bottom plates (at most 0.24 fF, to 16b). The coupling between the top
 plates runs between the metal4 of neighbouring columns of opposite sides.
+At 5.75 µm units the same parts were 15.57, 8.51 and 9.92 fF, which is how
+the sizing's wiring term of 7.65 fF per µm of unit side was found (see the
+CDAC chapter).
 
 mirror_p
 --------

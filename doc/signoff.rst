@@ -14,11 +14,13 @@ kit ``sky130``.
 Each listed cell is checked for DRC (the kit's KLayout deck and Magic's full
 rules), LVS against its hand-written netlist (Magic extraction and netgen),
 and extraction of the netlist with parasitics that the benches simulate.
-The cells are ``pair_cc``, ``guard_ring``, ``cap_array``, ``mirror_p`` and
-``comparator``.
+The cells are ``pair_cc``, ``guard_ring``, ``cap_array``, ``mirror_p``,
+``comparator`` and ``cdac``.
 ``cap_array`` is extracted with capacitance only (``parasitics = "c"``),
-because Magic's resistance extraction fails on cells without MOS devices,
-and the others with resistance too.
+because Magic's resistance extraction fails on cells without MOS devices.
+``comparator`` is extracted with capacitance only to keep the offset rows
+within CI's time (see the comparator chapter), and the others with
+resistance too.
 Every ngspice run of the sign-off uses one thread. The results are written to
 ``build/signoff/sar_backend/report.json``.
 
@@ -55,8 +57,8 @@ Corners
 Benches
 -------
 
-Two benches run on the extracted ``comparator``, both described in the
-comparator chapter.
+Two benches run on the extracted ``comparator`` and one on the extracted
+``cdac``, described in the comparator and CDAC chapters.
 
 .. list-table::
    :header-rows: 1
@@ -71,6 +73,9 @@ comparator chapter.
    * - ``decision``
      - ``benches/decision.sp``
      - ``decision_time`` (tt, ss and ff, at most 1.5 ns)
+   * - ``linearity``
+     - ``tclsh benches/linearity.tcl``, a command bench on ``cdac``
+     - ``dnl`` and ``inl`` (tt, ss and ff, within ±0.25 LSB)
 
 Pending list
 ------------
@@ -117,8 +122,17 @@ run does not catch fails the sign-off.
    * - ``short_outputs``
      - a metal2 bar joins the outp and outn lines of the comparator
      - ``lvs``
+   * - ``msb_unit_layout``
+     - the p16a unit at site 1 8 of ``cap_array`` left out of the layout only
+     - ``lvs``
+   * - ``msb_unit_design``
+     - the same unit left out of the layout and of ``netlist/cap_array.spice``,
+       so that LVS still passes
+     - ``spec:dnl``
 
 The ``half_input_w`` copy is rebuilt with ``make -o build/sizes.tcl``. The
 sizing's own comparator runs simulate the pair netlist and reject the
 planted pair (the decision at 1 mV goes the wrong way), so the copy keeps the
-sizes it was given and remakes only the layouts.
+sizes it was given and remakes only the layouts. The ``msb_unit_design`` copy
+is rebuilt the same way, because the sizing's count check refuses an array
+netlist of 63 units.

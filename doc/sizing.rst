@@ -99,17 +99,27 @@ Capacitor array and reference
 
 The top-plate parasitic Cp is the sum of the comparator's input
 capacitance, the off capacitance of the sampling gate (from an ngspice AC
-run) and 10 fF of wiring.
+run) and the wiring. The input capacitance is that of the chosen comparator
+candidate, read from an AC run of its schematic in reset at tt
+(``sizing/benches/comparator_op.sp``), so the comparator is chosen before the
+array. The wiring is 7.65 fF per µm of unit side for the array, 13 fF for the
+sampling gate and 22 fF for the comparator's input wiring. These terms come
+from the extracted cells and are compared with them on every ``make check``
+(see the CDAC chapter).
 
 The converter's gain is the DAC gain 32·C0/(32·C0 + Cp) divided by the
 sampled gain of the gate. When the gate opens, its channel charge and clock
 feedthrough enlarge the held difference by Q/(32·C0 + Cp), where Q is found
 at each corner by sampling 0.62 V and 1.18 V onto 1.6 pF through a 10 µm
 gate in ngspice and scaled with the gate's width. The gain is evaluated at cap
-high with Cp 15 % low (slow devices, the ss charge) and at cap low with Cp
-15 % high (fast devices, the ff charge), relative to the nominal gain at tt.
-C0 is the smallest square, on a 0.25 µm grid from 2 µm, whose larger of the
-two errors is within ±2 %.
+high with the device part of Cp 15 % low (slow devices, the ss charge) and at
+cap low with it 15 % high (fast devices, the ff charge), relative to the
+nominal gain at tt. The wiring keeps its nominal value, because the extraction
+is not repeated per corner. C0 is the smallest square, on a 0.25 µm grid from
+2 µm, whose larger of the two errors is within ±1.5 %, which keeps a quarter
+of the ±2 % gain_error row for what the hand Cp leaves out. Because the
+array's wiring grows with the unit side, the unit and the gate width are
+iterated together until both stay put.
 
 With vrefn at vss, vrefp = 0.6 V·(sampled gain)/(DAC gain), both at tt and
 nominal capacitance, gives the 1.2 Vpp differential full scale.
@@ -124,6 +134,17 @@ resistance of an nfet_01v8_lvt (L = 0.15 µm) and pfet_01v8_lvt
 (L = 0.35 µm, twice as wide) pair is simulated over 0.6 V to 1.2 V in 50 mV
 steps at tt, ss and ff and scaled with width. The nfet width is rounded up
 to 0.5 µm.
+
+Bottom-plate drivers
+--------------------
+
+Each driver must settle the largest half group (8 C0) so that the top plates
+are within a quarter LSB at the end of the 0.75 ns settling window, at ss,
+1.62 V, 125 °C and cap high. One ngspice deck holds a driver for every switch
+width from 1 µm to 40 µm, with its inverters at an eighth of the switch width
+(at least 0.42 µm), and the narrowest width whose rising and falling errors
+add up to 4.69 mV or less is taken. The switch is then split into fingers of
+at most 5 µm. The CDAC chapter gives the deck and the result.
 
 Bias mirror
 -----------
@@ -235,21 +256,24 @@ gives the same values.
    * - comparator
      - candidate ``matched``, see the comparator chapter
    * - unit capacitor
-     - 5.75 µm square, 69.6 fF, 32·C0 = 2.228 pF
+     - 8.50 µm square, 149.65 fF, 32·C0 = 4.789 pF
    * - Cp per side
-     - 131.3 fF (comparator 104.1 fF, sampling gate 17.2 fF, wiring 10 fF)
+     - 262.5 fF (comparator 127.2 fF, sampling gate 35.3 fF, wiring 100.0 fF)
    * - DAC gain, sampled gain at tt
-     - 0.9443, 1.0136
+     - 0.9480, 1.0130
    * - gain added by the gate's charge at tt, ss, ff
-     - +1.36 %, +1.25 %, +1.54 %
+     - +1.30 %, +1.20 %, +1.46 %
    * - worst gain error
-     - −1.99 % at cap low
+     - −1.45 % at cap low
    * - vrefp
-     - 0.644 V
+     - 0.641 V
    * - sampling gate
-     - nfet_01v8_lvt 10.5/0.15 µm, pfet_01v8_lvt 21/0.35 µm
+     - nfet_01v8_lvt 21.5/0.15 µm (6 × 3.60 µm), pfet_01v8_lvt 43/0.35 µm
+       (11 × 3.95 µm)
    * - worst Ron
-     - 584 Ω at ss, 0.95 V, against a limit of 612 Ω
+     - 285 Ω at ss, 0.95 V, against a limit of 288 Ω
+   * - bottom-plate driver switch
+     - nfet_01v8 20/0.15 µm (4 × 5.00 µm), 4.38 mV at the end of the window
    * - bias mirror, each device
      - pfet_01v8, 4 fingers of 1.5 µm, L = 3.5 µm, ratio 1
    * - mirror σ(ΔI/I), worst
@@ -313,5 +337,5 @@ is 0.9973, because the two drains sit at different voltages.
 The gain added by the sampling gate is compared with ``tclsh
 study/sampling.tcl``, which samples ±0.56 V differential through the sized
 gate onto 32 MIM units of the chosen size with the rest of Cp at each
-corner. It gives +1.375 %, +1.260 % and +1.555 % at tt, ss and ff, within
-1 % of the scaled values above.
+corner. At 8.50 µm units it gives +1.316 %, +1.218 % and +1.474 % at tt, ss
+and ff, within 1.5 % of the scaled values above (run of 2026-12-21).

@@ -1,6 +1,6 @@
 namespace eval check_layout {
     variable here [file dirname [file normalize [info script]]]
-    variable cells {guard_ring pair_cc cap_array mirror_p comparator}
+    variable cells {guard_ring pair_cc cap_array mirror_p comparator cdac}
     variable margin 1000
 }
 

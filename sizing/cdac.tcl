@@ -11,10 +11,18 @@ namespace eval size {
     variable hold_reference 1.6e-12
     variable hold_inputs {0.62 1.18}
 
-    # gain error over the capacitor corners
-    variable gain_error_limit 0.02
+    # gain error over the capacitor corners, a quarter of the 2 % row kept
+    # for the wiring and junctions that the hand Cp leaves out
+    variable gain_error_limit 0.015
     variable cp_spread 0.15
-    variable routing_cap 10e-15
+
+    # Top-plate wiring per side, from the extraction of cap_array at 5.75 um
+    # and of cdac at 7.75 um. The array's part (dummies, substrate and twice
+    # the coupling to the other top plate) grows with the unit side. The
+    # sampling gate's wiring and the comparator's input wiring add the rest.
+    variable array_wiring 7.65e-15
+    variable gate_wiring 13e-15
+    variable comparator_wiring 22e-15
     variable unit_sides {}
     for {set side 2.0} {$side <= 10.0} {set side [expr {$side + 0.25}]} {
         lappend unit_sides $side
@@ -29,20 +37,28 @@ proc size::unit_cap {facts corner side} {
     return [expr {$ca * pow($side + $dw, 2)}]
 }
 
+proc size::routing_cap {side} {
+    variable array_wiring
+    variable gate_wiring
+    variable comparator_wiring
+    return [expr {$array_wiring * $side + $gate_wiring + $comparator_wiring}]
+}
+
 proc size::dac_gain {units c0 cp} {
     return [expr {$units * $c0 / ($units * $c0 + $cp)}]
 }
 
 # Cap high meets the slow devices, whose gate capacitance is low, and cap low
-# the fast. The sampling gate's channel charge enlarges the held input by
+# the fast. The wiring is extracted once at nominal, so it keeps its value at
+# every corner. The sampling gate's channel charge enlarges the held input by
 # injection/(32 C0 + Cp) at each corner; vrefp takes out the nominal part.
-proc size::gain_errors {facts side cp {injection {tt 0.0 ss 0.0 ff 0.0}}} {
+proc size::gain_errors {facts side cp {injection {tt 0.0 ss 0.0 ff 0.0}} {wiring 0.0}} {
     variable active_units
     variable cp_spread
     set gains {}
     foreach {corner mim spread} [list tt nom 0.0 ss high [expr {-$cp_spread}] ff low $cp_spread] {
         set c0 [unit_cap $facts $mim $side]
-        set parasitic [expr {$cp * (1.0 + $spread)}]
+        set parasitic [expr {$cp * (1.0 + $spread) + $wiring}]
         set sampled [expr {1.0 + [dict get $injection $corner] / ($active_units * $c0 + $parasitic)}]
         dict set gains $corner [expr {[dac_gain $active_units $c0 $parasitic] / $sampled}]
     }
@@ -64,13 +80,13 @@ proc size::check_gain_error {errors limit} {
     return [list $corner $error]
 }
 
-proc size::choose_unit {facts cp sides limit {injection {tt 0.0 ss 0.0 ff 0.0}}} {
+proc size::choose_unit {facts cp sides limit {injection {tt 0.0 ss 0.0 ff 0.0}} {wiring 0.0}} {
     foreach side $sides {
-        if {![catch {check_gain_error [gain_errors $facts $side $cp $injection] $limit}]} {
+        if {![catch {check_gain_error [gain_errors $facts $side $cp $injection $wiring] $limit}]} {
             return $side
         }
     }
-    check_gain_error [gain_errors $facts [lindex $sides end] $cp $injection] $limit
+    check_gain_error [gain_errors $facts [lindex $sides end] $cp $injection $wiring] $limit
 }
 
 # sampling gate
@@ -142,4 +158,135 @@ proc size::gate_deck {corner} {
         "let sampled = (held_high - held_low)/[expr {$high - $low}] - 1" "print sampled" \
         ".endc" ".end"
     return [join $lines \n]
+}
+
+# bottom-plate drivers
+
+namespace eval size {
+    variable settle_window 0.75e-9
+    variable settle_error_lsb 0.25
+    variable control_edge 1e-9
+    variable control_rise 50e-12
+    variable driver_l 0.15
+    variable driver_widths {}
+    for {set width 1} {$width <= 40} {incr width} {
+        lappend driver_widths $width
+    }
+    variable driver_finger_max 5.0
+    variable inverter_fanout 8.0
+    variable inverter_least 0.42
+    variable sample_wn 2.0
+    variable sample_wp 4.0
+    variable gate_finger_max 4.0
+}
+
+# Every width in the list drives the largest half group at ss, one copy
+# rising to vrefp and one falling to vrefn. The top plate floats on the rest
+# of its side, so the error of each copy is read on its top plate.
+proc size::driver_deck {facts side cp vrefp} {
+    variable active_units
+    variable driver_widths
+    variable driver_l
+    variable settle_window
+    variable control_edge
+    variable control_rise
+    variable vcm
+    lassign [lsearch -inline -index 0 [set size::corners] ss] name process vdd temperature mim
+    set c0 [unit_cap $facts $mim $side]
+    set half [expr {$active_units / 4 * $c0}]
+    set rest [expr {$active_units * $c0 - $half + $cp}]
+    set nfet sky130_fd_pr__nfet_01v8
+    set pfet sky130_fd_pr__pfet_01v8
+    set lines [list [deck_header $process $temperature]]
+    set prints {}
+    set settled [format %.4g [expr {$control_edge + $control_rise / 2 + $settle_window}]]
+    set late [format %.4g [expr {$settled + 5e-9}]]
+    set half [format %.4g $half]
+    set rest [format %.4g $rest]
+    set index 0
+    foreach width $driver_widths {
+        incr index
+        lassign [driver_inverter $width] inverter_wn inverter_wp
+        set area [format %.4g [expr {$width * 0.29}]]
+        set perimeter [format %.4g [expr {2.0 * ($width + 0.29)}]]
+        set switch "l=$driver_l ad=$area as=$area pd=$perimeter ps=$perimeter"
+        foreach edge {r f} on [list vrefp 0] off [list 0 vrefp] {
+            set tag $edge$index
+            lappend lines \
+                "xinvn$tag off$tag c 0 0 $nfet w=$inverter_wn l=$driver_l" \
+                "xinvp$tag off$tag c vdd vdd $pfet w=$inverter_wp l=$driver_l" \
+                "xbufn$tag on$tag off$tag 0 0 $nfet w=$inverter_wn l=$driver_l" \
+                "xbufp$tag on$tag off$tag vdd vdd $pfet w=$inverter_wp l=$driver_l" \
+                "xon$tag bottom$tag on$tag $on 0 $nfet w=$width $switch" \
+                "xoff$tag bottom$tag off$tag $off 0 $nfet w=$width $switch" \
+                "chalf$tag bottom$tag top$tag $half" "crest$tag top$tag 0 $rest" \
+                "rleak$tag top$tag cm 1g"
+            lappend prints "meas tran at$tag find v(top$tag) at=$settled" \
+                "meas tran end$tag find v(top$tag) at=$late"
+        }
+        lappend prints "let error$index = abs(atr$index - endr$index) + abs(atf$index - endf$index)"
+    }
+    set stop [format %.4g [expr {$settled + 6e-9}]]
+    lappend lines "vdd vdd 0 $vdd" "vrefp vrefp 0 $vrefp" "vcm cm 0 $vcm" \
+        "vc c 0 pulse(0 $vdd $control_edge $control_rise $control_rise 20n 40n)" \
+        ".control" "set num_threads=1" "tran 2p $stop" {*}$prints
+    for {set k 1} {$k <= $index} {incr k} {
+        lappend lines "print error$k"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]
+}
+
+# each inverter drives one switch gate
+proc size::driver_inverter {width} {
+    variable inverter_fanout
+    variable inverter_least
+    variable width_grid
+    set wn [round_up [expr {max($inverter_least, $width / $inverter_fanout)}] $width_grid]
+    return [list $wn [expr {2.0 * $wn}]]
+}
+
+# the narrowest switch whose two edges settle together to the limit
+proc size::choose_driver {errors limit} {
+    set widths [lsort -real [dict keys $errors]]
+    if {[llength $widths] == 0} {
+        fail "driver settling: no width was simulated"
+    }
+    foreach width $widths {
+        set error [dict get $errors $width]
+        if {![string is double -strict $error] || $error != $error || $error < 0.0} {
+            fail "driver settling: error $error at $width um is not a number"
+        }
+        if {$error <= $limit} {
+            return [list $width [expr {double($error)}]]
+        }
+    }
+    fail [format "driver budget does not close: %.2f mV at %g um > %.2f mV" \
+        [expr {[dict get $errors [lindex $widths end]] * 1e3}] [lindex $widths end] [expr {$limit * 1e3}]]
+}
+
+proc size::fingers {width most grid} {
+    set count [expr {int(ceil($width / $most - 1e-9))}]
+    return [list $count [round_up [expr {double($width) / $count}] $grid]]
+}
+
+proc size::driver_design {output} {
+    variable driver_widths
+    variable settle_error_lsb
+    variable fullscale
+    variable bits
+    variable driver_finger_max
+    variable width_grid
+    set errors [dict create]
+    set index 0
+    foreach width $driver_widths {
+        incr index
+        dict set errors $width [printed $output error$index]
+    }
+    set limit [expr {$settle_error_lsb * [lsb $fullscale $bits]}]
+    lassign [choose_driver $errors $limit] width error
+    lassign [fingers $width $driver_finger_max $width_grid] count finger
+    lassign [driver_inverter $width] inverter_wn inverter_wp
+    return [dict create width $width error $error limit $limit fingers $count wf $finger \
+        l [set size::driver_l] inverter_wn $inverter_wn inverter_wp $inverter_wp]
 }

@@ -455,7 +455,7 @@ proc size::evaluate_candidate {candidate context all} {
         foreach key {overdrive_a overdrive_b} side {a b} {
             dict set overdrives "$where latch $side" [need $figures $key "operating point at $where"]
         }
-        foreach key {gain gain_ac bandwidth output_level threshold pair_vdsat} {
+        foreach key {gain gain_ac bandwidth output_level threshold pair_vdsat input_cap} {
             dict set result op $where $key [need $figures $key "operating point at $where"]
         }
     }

@@ -69,7 +69,6 @@ proc size::design {facts {candidates 0}} {
     variable pair_lengths
     variable load_lengths
     variable pair_reference_w
-    variable routing_cap
     variable unit_sides
     variable gain_error_limit
     variable gate_reference_w
@@ -77,6 +76,8 @@ proc size::design {facts {candidates 0}} {
     variable corners
     variable eps_ox
     variable hold_reference
+    variable gate_finger_max
+    variable width_grid
 
     set result [dict create]
     set step [lsb $fullscale $bits]
@@ -115,42 +116,6 @@ proc size::design {facts {candidates 0}} {
         dict set reference_charge $name [expr {[printed $output sampled] * $hold_reference}]
     }
 
-    set comparator_cap [dict get $result pair input]
-    set gate_wn 0.42
-    for {set pass 0} {$pass < 20} {incr pass} {
-        set switch_cap [expr {$reference_cap * $gate_wn / $gate_reference_w}]
-        set cp [expr {$comparator_cap + $switch_cap + $routing_cap}]
-        set injection [dict create]
-        dict for {name charge} $reference_charge {
-            dict set injection $name [expr {$charge * $gate_wn / $gate_reference_w}]
-        }
-        set side [choose_unit $facts $cp $unit_sides $gain_error_limit $injection]
-        set limit [ron_limit $facts $side $cp]
-        lassign [largest $reference_ron] where worst
-        set next [round_up [expr {max(0.42, $gate_reference_w * $worst / $limit)}] 0.5]
-        if {abs($next - $gate_wn) < 1e-9} break
-        set gate_wn $next
-    }
-    set scaled [dict create]
-    dict for {where ron} $reference_ron {
-        dict set scaled $where [expr {$ron * $gate_reference_w / $gate_wn}]
-    }
-    lassign [check_ron $scaled $limit] where worst
-    dict set result gate [dict create wn $gate_wn ln [set size::gate_ln] wp [expr {$gate_ratio * $gate_wn}] \
-        lp [set size::gate_lp] ron $worst where $where limit $limit cap $switch_cap]
-
-    lassign [check_gain_error [gain_errors $facts $side $cp $injection] $gain_error_limit] corner error
-    set c0 [unit_cap $facts nom $side]
-    set dac [dac_gain $active_units $c0 $cp]
-    set sampled [sampled_gain $facts $side $cp $injection]
-    set held {}
-    foreach {name mim} {tt nom ss high ff low} {
-        dict set held $name [expr {[dict get $injection $name] / ($active_units * [unit_cap $facts $mim $side] + $cp)}]
-    }
-    dict set result dac [dict create side $side c0 $c0 cp $cp comparator $comparator_cap \
-        gain $dac sampled $sampled held $held gain_error $error gain_error_corner $corner \
-        vrefp [expr {$vrefn + round(1e3 * $fullscale / 2.0 * $sampled / $dac) / 1e3}]]
-
     dict set result mirror [mirror_design $facts $outputs]
 
     # comparator candidates simulated with this pair and mirror
@@ -163,6 +128,55 @@ proc size::design {facts {candidates 0}} {
         mirror_current [dict get $result mirror current] pair [dict get $result pair] facts $facts \
         pair_text [dict get $texts netlist/pair_cc.spice] mirror_text [dict get $texts netlist/mirror_p.spice]]
     lassign [choose_comparator $context $candidates] chosen evaluations
+
+    # the chosen comparator's simulated input capacitance at tt, which the
+    # closed form of the pair put about 20 % low
+    set comparator_cap [dict get $chosen op tt input_cap]
+    set gate_wn 0.42
+    set side [lindex $unit_sides 0]
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set switch_cap [expr {$reference_cap * $gate_wn / $gate_reference_w}]
+        set devices [expr {$comparator_cap + $switch_cap}]
+        set wiring [routing_cap $side]
+        set cp [expr {$devices + $wiring}]
+        set injection [dict create]
+        dict for {name charge} $reference_charge {
+            dict set injection $name [expr {$charge * $gate_wn / $gate_reference_w}]
+        }
+        set next_side [choose_unit $facts $devices $unit_sides $gain_error_limit $injection $wiring]
+        set limit [ron_limit $facts $next_side $cp]
+        lassign [largest $reference_ron] where worst
+        set next [round_up [expr {max(0.42, $gate_reference_w * $worst / $limit)}] 0.5]
+        if {abs($next - $gate_wn) < 1e-9 && $next_side == $side} break
+        set gate_wn $next
+        set side $next_side
+    }
+    set scaled [dict create]
+    dict for {where ron} $reference_ron {
+        dict set scaled $where [expr {$ron * $gate_reference_w / $gate_wn}]
+    }
+    lassign [check_ron $scaled $limit] where worst
+    set gate_wp [expr {$gate_ratio * $gate_wn}]
+    lassign [fingers $gate_wn $gate_finger_max $width_grid] nfingers wnf
+    lassign [fingers $gate_wp $gate_finger_max $width_grid] pfingers wpf
+    dict set result gate [dict create wn $gate_wn ln [set size::gate_ln] wp $gate_wp \
+        lp [set size::gate_lp] ron $worst where $where limit $limit cap $switch_cap \
+        nfingers $nfingers wnf $wnf pfingers $pfingers wpf $wpf]
+
+    lassign [check_gain_error [gain_errors $facts $side $devices $injection $wiring] $gain_error_limit] corner error
+    set c0 [unit_cap $facts nom $side]
+    set dac [dac_gain $active_units $c0 $cp]
+    set sampled [sampled_gain $facts $side $cp $injection]
+    set held {}
+    foreach {name mim} {tt nom ss high ff low} {
+        dict set held $name [expr {[dict get $injection $name] / ($active_units * [unit_cap $facts $mim $side] + $cp)}]
+    }
+    dict set result dac [dict create side $side c0 $c0 cp $cp comparator $comparator_cap \
+        gain $dac sampled $sampled held $held gain_error $error gain_error_corner $corner \
+        vrefp [expr {$vrefn + round(1e3 * $fullscale / 2.0 * $sampled / $dac) / 1e3}]]
+
+    dict set result driver [driver_design [finish_run [start_run driver \
+        [driver_deck $facts $side $cp [dict get $result dac vrefp]]]]]
     dict set result comparator $chosen
     dict set result candidates $evaluations
     dict set result hand [hand_preamp $models $load_models $facts [dict get $result pair] [dict get $chosen sizes]]
@@ -215,6 +229,23 @@ proc size::netlist_rules {result} {
         dict set rules netlist/cap_array.spice [list \
             [list sky130_fd_pr__cap_mim_m3_1 [dict create w $side l $side]] \
             [list {^x[pn](?:16a|16b|8a|8b|4a|4b|2a|2b|1|term)} 64 {^xd} 36]]
+    }
+    if {[dict exists $result driver]} {
+        set gate [dict get $result gate]
+        set driver [dict get $result driver]
+        set switch [dict create w [format %g [dict get $driver wf]] l [format %g [dict get $driver l]]]
+        dict set rules netlist/cdac.spice [list [list \
+            {^xgate[pn]n\d+$} [dict create w [format %g [dict get $gate wnf]] l [format %g [dict get $gate ln]]] \
+            {^xgate[pn]p\d+$} [dict create w [format %g [dict get $gate wpf]] l [format %g [dict get $gate lp]]] \
+            {^x(hold|track)[pn]n$} [dict create w [format %g [set size::sample_wn]]] \
+            {^x(hold|track)[pn]p$} [dict create w [format %g [set size::sample_wp]]] \
+            {^x[pn]\w+_(inv|buf)n$} [dict create w [format %g [dict get $driver inverter_wn]]] \
+            {^x[pn]\w+_(inv|buf)p$} [dict create w [format %g [dict get $driver inverter_wp]]] \
+            {^x[pn]\w+_(on|off)\d+$} $switch] \
+            [list {^xgate[pn]n} [expr {2 * [dict get $gate nfingers]}] \
+                {^xgate[pn]p} [expr {2 * [dict get $gate pfingers]}] \
+                {^x[pn]\w+_on} [expr {18 * [dict get $driver fingers]}] \
+                {^x[pn]\w+_off} [expr {18 * [dict get $driver fingers]}]]]
     }
     if {[dict exists $result mirror]} {
         set mirror [dict get $result mirror]
@@ -269,12 +300,25 @@ proc size::write_sizes {result path} {
         gate.wn [dict get $gate wn] gate.ln [dict get $gate ln] \
         gate.wp [dict get $gate wp] gate.lp [dict get $gate lp] \
         unit.side [dict get $dac side] vrefp [dict get $dac vrefp] \
+        hand.cp [format %.4g [dict get $dac cp]] hand.cp_comparator [format %.4g [dict get $dac comparator]] \
+        hand.cp_gate [format %.4g [dict get $gate cap]] \
+        hand.cp_routing [format %.4g [routing_cap [dict get $dac side]]] \
+        hand.cp_comparator_wiring [format %.4g [set size::comparator_wiring]] \
         hand.id [format %.4g [expr {[dict get $result preamp tail] / 2.0}]] \
         hand.source [set size::pair_source] hand.drain [set size::pair_drain] \
         hand.gm [format %.4g [dict get $pair point gm]] \
         hand.vdsat [format %.4g [dict get $pair point vdsat]] \
         hand.cgs [format %.4g [dict get $pair point cgs]] \
         hand.sigma [format %.4g [dict get $pair sigma]]]
+    lappend values gate.nfingers [dict get $gate nfingers] gate.wnf [dict get $gate wnf] \
+        gate.pfingers [dict get $gate pfingers] gate.wpf [dict get $gate wpf] \
+        sample.wn [set size::sample_wn] sample.wp [set size::sample_wp]
+    if {[dict exists $result driver]} {
+        set driver [dict get $result driver]
+        lappend values driver.wf [dict get $driver wf] driver.fingers [dict get $driver fingers] \
+            driver.l [dict get $driver l] driver.inverter_wn [dict get $driver inverter_wn] \
+            driver.inverter_wp [dict get $driver inverter_wp]
+    }
     if {[dict exists $result mirror]} {
         set mirror [dict get $result mirror]
         lappend values mirror.wf [dict get $mirror wf] mirror.l [dict get $mirror l] \
@@ -321,9 +365,9 @@ proc size::report {result} {
     }
     lappend lines [format "unit capacitor       %.2f um side, %.2f fF, 32 C0 %.3f pF" [dict get $dac side] \
         [expr {[dict get $dac c0] * 1e15}] [expr {32 * [dict get $dac c0] * 1e12}]]
-    lappend lines [format "top-plate parasitic  %.1f fF (comparator %.1f fF, gate %.1f fF)" \
+    lappend lines [format "top-plate parasitic  %.1f fF (comparator %.1f fF, gate %.1f fF, wiring %.1f fF)" \
         [expr {[dict get $dac cp] * 1e15}] [expr {[dict get $dac comparator] * 1e15}] \
-        [expr {[dict get $gate cap] * 1e15}]]
+        [expr {[dict get $gate cap] * 1e15}] [expr {[routing_cap [dict get $dac side]] * 1e15}]]
     lappend lines [format "dac gain             %.4f, sampled gain %.4f at tt" \
         [dict get $dac gain] [dict get $dac sampled]]
     lappend lines [format "gate gain error      %+.2f %% tt, %+.2f %% ss, %+.2f %% ff (Cp nominal)" \
@@ -335,6 +379,15 @@ proc size::report {result} {
         [dict get $gate wn] [dict get $gate ln] [dict get $gate wp] [dict get $gate lp]]
     lappend lines [format "  ron                %.0f ohm at %s, limit %.0f ohm" \
         [dict get $gate ron] [dict get $gate where] [dict get $gate limit]]
+    lappend lines [format "  fingers            %d x %.2f um and %d x %.2f um" [dict get $gate nfingers] \
+        [dict get $gate wnf] [dict get $gate pfingers] [dict get $gate wpf]]
+    if {[dict exists $result driver]} {
+        set driver [dict get $result driver]
+        lappend lines [format "bottom-plate driver  nfet_01v8 %d x %.2f/%.2f um per switch (%g um simulated)" \
+            [dict get $driver fingers] [dict get $driver wf] [dict get $driver l] [dict get $driver width]]
+        lappend lines [format "  settling           %.2f mV at ss in the window, limit %.2f mV" \
+            [expr {[dict get $driver error] * 1e3}] [expr {[dict get $driver limit] * 1e3}]]
+    }
     if {[dict exists $result mirror]} {
         lappend lines [mirror_report [dict get $result mirror]]
     }

@@ -76,8 +76,8 @@ proc sampling::read_sizes {text} {
 # the gate devices are in the deck, so only the rest of the top-plate parasitic is added
 proc sampling::read_parasitic {text} {
     set number {([-+0-9.eE]+)}
-    set pattern "top-plate parasitic\\s+$number fF \\(comparator $number fF, gate $number fF\\)"
-    if {![regexp $pattern $text -> total comparator gate]} {
+    set pattern "top-plate parasitic\\s+$number fF \\(comparator $number fF, gate $number fF, wiring $number fF\\)"
+    if {![regexp $pattern $text -> total comparator gate wiring]} {
         fail "sizing report holds no top-plate parasitic line"
     }
     set rest [expr {[number $total "parasitic"] - [number $gate "gate parasitic"]}]

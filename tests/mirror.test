@@ -321,7 +321,8 @@ test mirror-40 {sizes written for the layout and the comparison} -body {
     set result [dict create \
         pair {wf 5.35 l 0.35 quads 1 fingers 8 sigma 0.0015 point {gm 1e-3 vdsat 0.07 cgs 7e-14}} \
         load {w 14.2 l 0.5} latch {w 25.15 l 0.5} regen {w 10.1 l 0.15} preamp {tail 9.78e-05} \
-        gate {wn 10.5 ln 0.15 wp 21 lp 0.35} dac {side 5.75 vrefp 0.644} \
+        gate {wn 10.5 ln 0.15 wp 21 lp 0.35 cap 17e-15 nfingers 3 wnf 3.5 pfingers 6 wpf 3.5} \
+        dac {side 5.75 vrefp 0.644 cp 131e-15 comparator 104e-15} \
         mirror {wf 0.7 l 3.5 fingers 8 ratio 1 current 1e-05 load_w 2.0 load_l 1.0 sigmas {tt 0.008347 ss 0.007 ff 0.0097}}]
     size::write_sizes $result $path
     source $path

@@ -195,6 +195,53 @@ test settle-4 {final error above the step} {
     sizing_error {size::settling_tau 0.75e-9 0.35 0.4}
 } {settling error 0.4 is not below the step 0.35}
 
+# bottom-plate drivers
+
+test driver-1 {narrowest width just inside the limit} {
+    size::choose_driver {12 4.80e-3 13 4.70e-3 14 4.60e-3} 4.6875e-3
+} {14 0.0046}
+
+test driver-2 {the narrowest just past is refused, the next taken} {
+    size::choose_driver {13 4.6880e-3 14 4.6870e-3} 4.6875e-3
+} {14 0.004687}
+
+test driver-3 {widths given widest first} {
+    size::choose_driver {14 4.6870e-3 13 4.6880e-3} 4.6875e-3
+} {14 0.004687}
+
+test driver-4 {no width settles} {
+    sizing_error {size::choose_driver {10 9e-3 20 5e-3} 4.6875e-3}
+} {driver budget does not close: 5.00 mV at 20 um > 4.69 mV}
+
+test driver-5 {garbled error} {
+    sizing_error {size::choose_driver {10 nan 20 1e-3} 4.6875e-3}
+} {driver settling: error nan at 10 um is not a number}
+
+test driver-6 {nothing simulated} {
+    sizing_error {size::choose_driver {} 4.6875e-3}
+} {driver settling: no width was simulated}
+
+test driver-7 {fingers of at most 5 um on the 50 nm grid} {
+    list [size::fingers 14 5.0 0.05] [size::fingers 10 5.0 0.05] [size::fingers 10.05 5.0 0.05]
+} {{3 4.7} {2 5.0} {3 3.35}}
+
+test driver-8 {inverters follow the switch, never under the minimum width} {
+    list [size::driver_inverter 14] [size::driver_inverter 2]
+} {{1.75 3.5} {0.45 0.9}}
+
+test driver-9 {deck drives the half group of 8 C0 at ss and reads 0.75 ns after the control edge} -constraints pdk -body {
+    set size::pdk_root $env(PDK_ROOT)
+    set facts [size::kit_facts $env(PDK_ROOT) sky130A]
+    set deck [size::driver_deck $facts 7.0 140e-15 0.633]
+    set half [format %.4g [expr {8 * [size::unit_cap $facts high 7.0]}]]
+    list [llength [regexp -all -inline -line {^xon[rf]\d+ } $deck]] \
+        [regexp -line "^chalfr14 bottomr14 topr14 $half\$" $deck] \
+        [regexp -line {^xonr14 bottomr14 onr14 vrefp 0 \S+ w=14 } $deck] \
+        [regexp -line {^xonf14 bottomf14 onf14 0 0 } $deck] \
+        [regexp -line {find v\(topr14\) at=1.775e-09$} $deck] \
+        [regexp {\.lib \S+ ss\n\.temp 125} $deck]
+} -result {80 1 1 1 1 1}
+
 # hand model
 
 test ekv-1 {weak inversion limit of gm/Id} {

@@ -21,7 +21,7 @@ set sizes(unit.side) 4.75
 }
 
 set report_text {unit capacitor       4.75 um side, 48.02 fF, 32 C0 1.537 pF
-top-plate parasitic  95.5 fF (comparator 74.0 fF, gate 11.5 fF)
+top-plate parasitic  95.5 fF (comparator 74.0 fF, gate 11.5 fF, wiring 10.0 fF)
 dac gain             0.9415, worst gain error -1.97 % at cap low
 }
 

@@ -48,5 +48,8 @@ let response = abs(v(xdut.db) - v(xdut.da))
 meas ac gain_ac find response at=1e6
 let corner = gain_ac / sqrt(2)
 meas ac bandwidth when response=$&corner fall=1
+* each input swings by half the differential source
+let input = -imag(ep#branch)/(pi*real(frequency))
+meas ac input_cap find input at=1e6
 .endc
 .end

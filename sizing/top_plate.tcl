@@ -1,0 +1,244 @@
+#!/usr/bin/env tclsh
+package require Tcl 8.6
+source [file join [file dirname [info script]] compare.tcl]
+source [file join [file dirname [info script]] .. benches linearity.tcl]
+
+namespace eval top_plate {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cp_tolerance 0.15
+    variable step_tolerance 0.02
+    variable vdd 1.8
+    variable vcm 0.9
+    variable sides {p topp n topn}
+    variable groups {16a 16b 8a 8b 4a 4b 2a 2b 1}
+}
+
+proc top_plate::fail {message} {
+    return -code error -errorcode TOP_PLATE $message
+}
+
+proc top_plate::read_sizes {path} {
+    if {[catch {sizes_from_text [read_text $path]} sizes]} {
+        fail "$path: $sizes"
+    }
+    foreach key {vrefp hand.cp hand.cp_comparator hand.cp_gate hand.cp_routing hand.cp_comparator_wiring} {
+        if {![dict exists $sizes $key] || ![compare::is_number [dict get $sizes $key]]} {
+            fail "$path: sizes($key) is missing or not a number"
+        }
+    }
+    return $sizes
+}
+
+# the switched part of each side: its groups and the termination on vrefn
+proc top_plate::array_capacitance {data} {
+    variable sides
+    variable groups
+    set mims [dict get $data mim]
+    set wiring [dict get $data wiring]
+    set result [dict create]
+    dict for {side top} $sides {
+        set sum 0.0
+        foreach name [concat [lmap group $groups {string cat $side $group}] vrefn] {
+            set part 0.0
+            if {[dict exists $mims [list $top $name]]} {
+                set part [dict get $mims [list $top $name]]
+            }
+            if {$part <= 0.0} {
+                fail "$name has no MIM to $top"
+            }
+            if {[dict exists $wiring [lsort [list $top $name]]]} {
+                set part [expr {$part + [dict get $wiring [lsort [list $top $name]]]}]
+            }
+            set sum [expr {$sum + $part}]
+        }
+        dict set result $side $sum
+    }
+    return $result
+}
+
+# The settled step does not depend on the wiring's resistance, and the
+# transient of the rc netlist runs for over 25 minutes, so the pieces of each
+# net are merged and the resistors dropped.
+proc top_plate::merged {text} {
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- [string tolower [string index [lindex $words 0] 0]] {
+            r {
+                if {[llength $words] != 4} {
+                    fail "line $number: unparsed resistor: $line"
+                }
+                lassign $words - one two
+                if {[capacitance::net $one] ne [capacitance::net $two]} {
+                    fail "line $number: resistor joins [capacitance::net $one] and [capacitance::net $two]"
+                }
+                continue
+            }
+            c {
+                if {[llength $words] != 4} {
+                    fail "line $number: unparsed capacitor: $line"
+                }
+                lassign $words name one two value
+                set line "$name [capacitance::net $one] [capacitance::net $two] $value"
+            }
+            x {
+                set nodes {}
+                set rest {}
+                foreach word [lrange $words 1 end] {
+                    if {[string first = $word] >= 0 || [llength $rest]} {
+                        lappend rest $word
+                    } else {
+                        lappend nodes $word
+                    }
+                }
+                set model [lindex $nodes end]
+                set nodes [lmap node [lrange $nodes 0 end-1] {capacitance::net $node}]
+                set line [join [concat [lindex $words 0] $nodes [list $model] $rest]]
+            }
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
+proc top_plate::check_ratio {quantity value reference limit} {
+    if {!($reference > 0.0) || !($value > 0.0)} {
+        fail "$quantity: values $value and $reference must be positive"
+    }
+    set ratio [expr {$value / $reference}]
+    return [list $ratio [expr {abs($ratio - 1.0) <= $limit}]]
+}
+
+# the side whose ratio lies further from one, the first of equals
+proc top_plate::worst_side {ratios} {
+    set worst ""
+    dict for {side ratio} $ratios {
+        if {$worst eq "" || abs($ratio - 1.0) > abs([dict get $ratios $worst] - 1.0)} {
+            set worst $side
+        }
+    }
+    if {$worst eq ""} {
+        fail "no side to compare"
+    }
+    return $worst
+}
+
+# rows of hand against extracted, and the failures
+proc top_plate::evaluate {sizes array outputs bench_step} {
+    variable cp_tolerance
+    variable step_tolerance
+    set rows {}
+    set failures {}
+    set cp_ratios [dict create]
+    foreach side {p n} {
+        set top [compare::printed [dict get $outputs cdac_ac] ctop_$side]
+        set input [compare::printed [dict get $outputs comparator_input] cin_$side]
+        set parasitic [expr {$top - [dict get $array $side]}]
+        set total [expr {$parasitic + $input}]
+        lassign [check_ratio "Cp of side $side" $total [dict get $sizes hand.cp] $cp_tolerance] ratio good
+        dict set cp_ratios $side $ratio
+        lappend rows [list "top $side in hold (fF)" "" [format %.1f [expr {$top * 1e15}]] "" ""] \
+            [list "array of side $side (fF)" "" [format %.1f [expr {[dict get $array $side] * 1e15}]] "" ""] \
+            [list "cdac parasitic $side (fF)" \
+                [format %.1f [expr {([dict get $sizes hand.cp_gate] + [dict get $sizes hand.cp_routing] \
+                    - [dict get $sizes hand.cp_comparator_wiring]) * 1e15}]] \
+                [format %.1f [expr {$parasitic * 1e15}]] "" ""] \
+            [list "comparator input $side (fF)" [format %.1f [expr {([dict get $sizes hand.cp_comparator] \
+                + [dict get $sizes hand.cp_comparator_wiring]) * 1e15}]] \
+                [format %.1f [expr {$input * 1e15}]] "" ""] \
+            [list "Cp of side $side (fF)" [format %.1f [expr {[dict get $sizes hand.cp] * 1e15}]] \
+                [format %.1f [expr {$total * 1e15}]] [format %.3f $ratio] [expr {$good ? "pass" : "fail"}]]
+        if {!$good} {
+            lappend failures [format "Cp of side %s: ratio %.3f is outside %.2f..%.2f" $side $ratio \
+                [expr {1.0 - $cp_tolerance}] [expr {1.0 + $cp_tolerance}]]
+        }
+    }
+    set worst [worst_side $cp_ratios]
+
+    set step [compare::printed [dict get $outputs cdac_step] step]
+    lassign [check_ratio "16 C0 step" [expr {-$step}] [expr {-$bench_step}] $step_tolerance] ratio good
+    lappend rows [list "16 C0 step (mV)" [format %.2f [expr {$bench_step * 1e3}]] [format %.2f [expr {$step * 1e3}]] \
+        [format %.4f $ratio] [expr {$good ? "pass" : "fail"}]]
+    if {!$good} {
+        lappend failures [format "16 C0 step: ratio %.4f is outside %.2f..%.2f" $ratio \
+            [expr {1.0 - $step_tolerance}] [expr {1.0 + $step_tolerance}]]
+    }
+    return [dict create rows $rows failures $failures worst $worst]
+}
+
+proc top_plate::format_table {rows} {
+    set lines [list [format "%-28s %10s %10s %7s  %s" quantity hand extracted ratio ""]]
+    foreach row $rows {
+        lappend lines [format "%-28s %10s %10s %7s  %s" {*}$row]
+    }
+    return [join $lines \n]
+}
+
+proc top_plate::main {arguments} {
+    variable root
+    variable vdd
+    variable vcm
+    set sizes_path [file join $root build sizes.tcl]
+    set cdac_path [file join $root build extracted cdac.spice]
+    set comparator_path [file join $root build extracted comparator.spice]
+    set parent [file join $root build top_plate]
+    foreach {option value} $arguments {
+        switch -- $option {
+            -sizes { set sizes_path $value }
+            -cdac { set cdac_path $value }
+            -comparator { set comparator_path $value }
+            -rundir { set parent $value }
+            default { fail "unknown option $option" }
+        }
+    }
+    if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A]} {
+        fail "PDK_ROOT is not set to a folder holding sky130A"
+    }
+    set sizes [read_sizes $sizes_path]
+    lassign [capacitance::kit nom] ca dw
+    set data [capacitance::read $cdac_path cdac $ca $dw]
+    set array [array_capacitance $data]
+    set bench_step [linearity::msb_step [linearity::model $data [dict get $sizes vrefp] $vdd]]
+
+    set dir [compare::run_folder $parent]
+    compare::write_file [file join $dir cdac.spice] [merged [read_text $cdac_path]]
+    compare::write_file [file join $dir comparator.spice] [read_text $comparator_path]
+    compare::write_file [file join $dir hand.spice] \
+        [format ".param hand_vdd=%s hand_vcm=%s hand_vrefp=%s" $vdd $vcm [dict get $sizes vrefp]]
+    set decks {cdac_ac cdac_step comparator_input}
+    foreach deck $decks {
+        file copy [file join $root sizing benches $deck.sp] [file join $dir $deck.sp]
+    }
+
+    set outputs [dict create]
+    foreach deck $decks {
+        lassign [compare::run_deck $dir $deck] text problems seconds
+        puts [format "%-16s %6.1f s" $deck $seconds]
+        if {[llength $problems]} {
+            fail "$deck: [join [lrange $problems 0 4] {; }]"
+        }
+        dict set outputs $deck $text
+    }
+
+    set result [evaluate $sizes $array $outputs $bench_step]
+    set report [format_table [dict get $result rows]]
+    append report "\nlarger Cp deviation on side [dict get $result worst]"
+    set failures [dict get $result failures]
+    if {[llength $failures]} {
+        append report \n\n [join $failures \n]
+    }
+    compare::write_file [file join $dir top_plate.txt] $report
+    puts $report
+    puts "run folder [file join {*}[lrange [file split $dir] [llength [file split $root]] end]]"
+    return [llength $failures]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {top_plate::main $argv} failed]} {
+        puts stderr "top_plate.tcl: $failed"
+        exit 1
+    }
+    exit [expr {$failed > 0}]
+}

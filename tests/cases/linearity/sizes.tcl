@@ -1,0 +1,2 @@
+set sizes(unit.side) 4.85
+set sizes(vrefp) 0.6

@@ -1,0 +1,1 @@
+set sizes(unit.side) 4.85

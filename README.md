@@ -2,7 +2,7 @@
 
 Biscal is the 6-bit asynchronous SAR back end of a SAR-assisted cyclic ADC, and the library of layout primitives it is built from, on the SKY130 1.8 V devices. The back end samples the cyclic stage's residue on a top-plate-sampled CDAC and resolves it with a diode-loaded preamplifier and a StrongARM latch. Every device size comes from one sizing script, every layout from a Magic Tcl generator, and every cell is signed off after extraction over corners and mismatch.
 
-The library currently holds the sizing script, four primitives and the comparator:
+The library currently holds the sizing script, four primitives, the comparator and the CDAC:
 
 | Cell | Content |
 |---|---|
@@ -11,8 +11,9 @@ The library currently holds the sizing script, four primitives and the comparato
 | `cap_array` | differential array of 64 cap_mim_m3_1 units in common-centroid half groups with their own bottom-plate ports, inside a ring of 36 dummies on vss |
 | `mirror_p` | pfet_01v8 bias mirror, reference and output interdigitated, dummy fingers at both row ends, inside an n+ ring |
 | `comparator` | diode-loaded preamplifier on `pair_cc`, output equaliser, PMOS-input StrongARM latch and non-inverting buffers, biased by `mirror_p`, inside one substrate ring |
+| `cdac` | `cap_array` with an lvt transmission gate sampling each top plate and eighteen NMOS bottom-plate drivers for split-capacitor switching, inside one substrate ring |
 
-The rest of the back end (CDAC, top cell, views and register file) is listed as unbuilt in `signoff/pending`. The reference manual is in `doc/`.
+The rest of the back end (top cell, views and register file) is listed as unbuilt in `signoff/pending`. The reference manual is in `doc/`.
 
 ## Tools
 
@@ -31,13 +32,14 @@ The rest of the back end (CDAC, top cell, views and register file) is listed as 
 | Command | Does |
 |---|---|
 | `make` | sizes the devices (`build/sizes.tcl`), fails when a committed netlist differs from the sizing, and builds every layout into `build/mag` and `build/gds` |
-| `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), the layout check, the capacitance comparison of the extracted array, then `signoff run signoff/sar_backend.toml` |
+| `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), the layout check, the capacitance comparison of the extracted array, the top-plate comparison of the extracted cdac and comparator, then `signoff run signoff/sar_backend.toml` |
 | `make sizes` | rewrites the sizes in the hand-written netlists in place |
 | `make candidates` | simulates every comparator candidate and fails unless the sizing's named choice is the first that meets every assertion (about ten minutes) |
 | `make test` | the project's tests alone |
 | `make compare` | the comparison of the sizing's hand values with ngspice alone |
 | `make check-layout` | the dummy and guard-ring check of every built layout (`layout/check_layout.tcl` in Magic) |
 | `make capacitance` | `signoff extract` of the array, then its group capacitances against the hand values (`tclsh benches/capacitance.tcl -hand`) |
+| `make top-plate` | `signoff extract` of the cdac and the comparator, then the hand Cp against their ngspice AC runs and the 16 C0 step against the linearity bench (`tclsh sizing/top_plate.tcl`), about a minute |
 | `make study` | the sampling-gate study at the three corners (`tclsh study/sampling.tcl`), not part of `make check` |
 
 The test command is `make check`.
