@@ -47,8 +47,8 @@ capacitance: all
 	signoff extract signoff/sar_backend.toml cap_array
 	tclsh benches/capacitance.tcl -hand build/sizes.tcl build/extracted/cap_array.spice
 
-# hand Cp against the extracted cdac and comparator, and the 16 C0 step
-# against the linearity bench, about one minute
+# hand Cp against the extracted cdac and comparator, the 16 C0 step against
+# the linearity bench and its settling at ss, about one minute
 top-plate: all
 	signoff extract signoff/sar_backend.toml cdac comparator
 	tclsh sizing/top_plate.tcl

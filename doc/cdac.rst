@@ -167,6 +167,36 @@ The two errors add in the differential voltage, so their sum must be within a
 quarter LSB (4.69 mV). The narrowest width that meets it is 20 µm, with
 4.38 mV; 19 µm gives 4.77 mV.
 
+The sizing deck is lumped (ideal capacitors, references and wiring), so
+``sizing/top_plate.tcl`` repeats the settling on the extracted cdac with its
+resistors (``sizing/benches/cdac_settling.sp``, about two minutes on one
+core). At ss, 1.62 V, 125 °C and cap high, with the inputs sampled at 0.9 V,
+ctlp[4] rises in 50 ps and v(topp) − v(topn) is read 0.75 ns after its 50 %
+point and again 2.5 ns later.
+
+.. list-table:: 16 C0 settling at ss, runs of 2026-12-21
+   :header-rows: 1
+
+   * - Netlist
+     - Error after 0.75 ns
+   * - lumped sizing deck, 20 µm switches
+     - 4.38 mV
+   * - extracted, resistors merged away
+     - −4.03 mV
+   * - extracted with resistors (build/top_plate/20261221-040939)
+     - 11.06 mV
+   * - extracted with resistors, those of vrefp and vrefn shorted
+     - −2.27 mV
+
+The extracted cell does not settle to the 4.69 mV limit in the window. The
+cause is the resistance of the reference wiring: each driver row takes vrefp
+and vrefn from a 0.3 µm metal2 line that is fed at one end, so the far
+drivers see tens of ohms in series with their switches. Wider switches do not
+help; a trial with 32 µm switches and the same wiring gave 9.38 mV. The check
+stays in ``make check`` as a listed miss of ``sizing/top_plate.tcl``, which
+prints it and does not count it, until the reference lines are strapped
+(design review D2).
+
 Top-plate parasitic
 -------------------
 

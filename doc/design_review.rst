@@ -297,7 +297,8 @@ CDAC check
 ----------
 
 When the CDAC was extracted, its top-plate capacitance was compared with the
-hand Cp that chooses C0 (D1).
+hand Cp that chooses C0 (D1), and the settling of its drivers was simulated
+on the extracted cell (D2).
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +323,16 @@ hand Cp that chooses C0 (D1).
      - *now*: ``sizing/top_plate.tcl`` in ``make check`` (ratio 0.966 on
        both sides) and ``tests/top_plate.test``. *planned*: the
        ``gain_error`` row on ``sar_backend``.
+   * - D2
+     - The drivers were sized on a lumped deck and settle the 16 C0 step to
+       4.38 mV in the 0.75 ns window at ss. On the extracted cdac with its
+       resistors the error is 11.06 mV against the 4.69 mV limit, and with
+       the resistance of vrefp and vrefn shorted it is −2.27 mV. Each driver
+       row takes both references from a 0.3 µm metal2 line fed at one end.
+     - serious
+     - Not fixed yet: the reference lines of the driver rows must be
+       strapped or fed from both ends, and the settling checked again on the
+       extracted cell.
+     - *now*: the settling check of ``sizing/top_plate.tcl`` on the
+       extracted cdac, listed as a known miss. *planned*: the
+       ``conversion_time`` and ``carry_codes`` rows on ``sar_backend``.

@@ -317,7 +317,8 @@ proc size::write_sizes {result path} {
         set driver [dict get $result driver]
         lappend values driver.wf [dict get $driver wf] driver.fingers [dict get $driver fingers] \
             driver.l [dict get $driver l] driver.inverter_wn [dict get $driver inverter_wn] \
-            driver.inverter_wp [dict get $driver inverter_wp]
+            driver.inverter_wp [dict get $driver inverter_wp] \
+            hand.settle_error [format %.4g [dict get $driver error]] hand.settle_limit [dict get $driver limit]
     }
     if {[dict exists $result mirror]} {
         set mirror [dict get $result mirror]

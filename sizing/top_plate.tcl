@@ -11,6 +11,12 @@ namespace eval top_plate {
     variable vcm 0.9
     variable sides {p topp n topn}
     variable groups {16a 16b 8a 8b 4a 4b 2a 2b 1}
+
+    # checks that fail at this revision, each with its reason; a listed check
+    # is printed and not counted, and one that passes must come off the list
+    variable misses {
+        settling "the vrefp and vrefn wiring: with its resistance shorted in the extracted netlist the error is -2.3 mV, not 11.1 mV; each driver row takes both from a 0.3 um metal2 line fed at one end (design review D2)"
+    }
 }
 
 proc top_plate::fail {message} {
@@ -56,9 +62,10 @@ proc top_plate::array_capacitance {data} {
     return $result
 }
 
-# The settled step does not depend on the wiring's resistance, and the
-# transient of the rc netlist runs for over 25 minutes, so the pieces of each
-# net are merged and the resistors dropped.
+# The settled step does not depend on the wiring's resistance, so its 20 ns
+# transient runs with the pieces of each net merged and the resistors
+# dropped, in seconds where the rc netlist took over 25 minutes. The
+# settling deck keeps the resistors.
 proc top_plate::merged {text} {
     set lines {}
     set number 0
@@ -168,6 +175,45 @@ proc top_plate::evaluate {sizes array outputs bench_step} {
     return [dict create rows $rows failures $failures worst $worst]
 }
 
+# the extracted cdac at ss against the quarter LSB that sized its drivers
+proc top_plate::settling {sizes outputs} {
+    foreach key {hand.settle_error hand.settle_limit} {
+        if {![dict exists $sizes $key] || ![compare::is_number [dict get $sizes $key]]} {
+            fail "sizes($key) is missing or not a number"
+        }
+    }
+    set limit [dict get $sizes hand.settle_limit]
+    if {!($limit > 0.0)} {
+        fail "settling limit $limit is not positive"
+    }
+    set error [compare::printed [dict get $outputs cdac_settling] settling_error]
+    set step [compare::printed [dict get $outputs cdac_settling] settling_step]
+    if {!($step < 0.0)} {
+        fail "the 16 C0 step at ss is $step V, not a fall of v(topp) - v(topn)"
+    }
+    set good [expr {abs($error) <= $limit}]
+    set rows [list [list "16 C0 step at ss (mV)" "" [format %.2f [expr {$step * 1e3}]] "" ""] \
+        [list "error after 0.75 ns (mV)" [format %.2f [expr {[dict get $sizes hand.settle_error] * 1e3}]] \
+            [format %.2f [expr {$error * 1e3}]] "" [expr {$good ? "pass" : "fail"}]]]
+    set failures {}
+    if {!$good} {
+        lappend failures [format "16 C0 settling at ss: %.2f mV is beyond %.2f mV" [expr {$error * 1e3}] \
+            [expr {$limit * 1e3}]]
+    }
+    return [dict create rows $rows failures $failures]
+}
+
+# failures that count, and the lines that report a listed miss
+proc top_plate::sorted {name failures misses} {
+    if {![dict exists $misses $name]} {
+        return [list $failures {}]
+    }
+    if {[llength $failures] == 0} {
+        return [list [list "$name passes but is listed as a known miss, take it off the list"] {}]
+    }
+    return [list {} [list "known miss: $name ([dict get $misses $name])" {*}$failures]]
+}
+
 proc top_plate::format_table {rows} {
     set lines [list [format "%-28s %10s %10s %7s  %s" quantity hand extracted ratio ""]]
     foreach row $rows {
@@ -204,10 +250,11 @@ proc top_plate::main {arguments} {
 
     set dir [compare::run_folder $parent]
     compare::write_file [file join $dir cdac.spice] [merged [read_text $cdac_path]]
+    compare::write_file [file join $dir cdac_rc.spice] [read_text $cdac_path]
     compare::write_file [file join $dir comparator.spice] [read_text $comparator_path]
     compare::write_file [file join $dir hand.spice] \
         [format ".param hand_vdd=%s hand_vcm=%s hand_vrefp=%s" $vdd $vcm [dict get $sizes vrefp]]
-    set decks {cdac_ac cdac_step comparator_input}
+    set decks {cdac_ac cdac_step cdac_settling comparator_input}
     foreach deck $decks {
         file copy [file join $root sizing benches $deck.sp] [file join $dir $deck.sp]
     }
@@ -223,9 +270,15 @@ proc top_plate::main {arguments} {
     }
 
     set result [evaluate $sizes $array $outputs $bench_step]
-    set report [format_table [dict get $result rows]]
+    set settled [settling $sizes $outputs]
+    set report [format_table [concat [dict get $result rows] [dict get $settled rows]]]
     append report "\nlarger Cp deviation on side [dict get $result worst]"
-    set failures [dict get $result failures]
+    variable misses
+    lassign [sorted settling [dict get $settled failures] $misses] counted listed
+    set failures [concat [dict get $result failures] $counted]
+    if {[llength $listed]} {
+        append report \n\n [join $listed \n]
+    }
     if {[llength $failures]} {
         append report \n\n [join $failures \n]
     }

@@ -419,5 +419,70 @@ test table-1 {table lines} {
     list [llength $lines] [regexp -all -inline {\S+} [lindex $lines 0]] [regexp -all -inline {\S+} [lindex $lines end]]
 } {12 {quantity hand extracted ratio} {16 C0 step (mV) -37.50 -37.50 1.0000 pass}}
 
+# settling at ss against the quarter LSB of 4.6875 mV
+
+set settle_sizes [dict create hand.settle_error 4.384e-3 hand.settle_limit 4.6875e-3]
+
+proc settled {error {step -0.3146}} {
+    set result [top_plate::settling $::settle_sizes \
+        [dict create cdac_settling "settling_step = $step\nsettling_error = $error\n"]]
+    list [lindex [dict get $result rows] end end] [dict get $result failures]
+}
+
+test settling-1 {just inside, still rising} {
+    settled -4.687e-03
+} {pass {}}
+
+test settling-2 {just past, still rising} {
+    settled -4.688e-03
+} {fail {{16 C0 settling at ss: -4.69 mV is beyond 4.69 mV}}}
+
+test settling-3 {just inside, overshoot} {
+    settled 4.687e-03
+} {pass {}}
+
+test settling-4 {just past, overshoot} {
+    lindex [settled 4.688e-03] 0
+} fail
+
+test settling-5 {a step that rises is refused} {
+    failure {settled -1e-3 0.3146}
+} {the 16 C0 step at ss is 0.3146 V, not a fall of v(topp) - v(topn)}
+
+test settling-6 {error not printed} {
+    failure {top_plate::settling $settle_sizes [dict create cdac_settling "settling_step = -0.31\n"]}
+} {ngspice printed no value for settling_error}
+
+test settling-7 {garbled error} {
+    failure {settled 4.1e-03x}
+} {unparsed value for settling_error: settling_error = 4.1e-03x}
+
+test settling-8 {no deck output} {
+    failure {top_plate::settling $settle_sizes [dict create]}
+} {key "cdac_settling" not known in dictionary}
+
+test settling-9 {sizes without the limit} {
+    failure {top_plate::settling {hand.settle_error 4.384e-3} \
+        [dict create cdac_settling "settling_step = -0.31\nsettling_error = 1e-3\n"]}
+} {sizes(hand.settle_limit) is missing or not a number}
+
+# listed misses
+
+test misses-1 {a listed check that fails is reported, not counted} {
+    top_plate::sorted settling {{16 C0 settling at ss: 11.17 mV is beyond 4.69 mV}} {settling "rows fed from one end"}
+} {{} {{known miss: settling (rows fed from one end)} {16 C0 settling at ss: 11.17 mV is beyond 4.69 mV}}}
+
+test misses-2 {an unlisted check that fails is counted} {
+    top_plate::sorted settling {{16 C0 settling at ss: 11.17 mV is beyond 4.69 mV}} {other "some reason"}
+} {{{16 C0 settling at ss: 11.17 mV is beyond 4.69 mV}} {}}
+
+test misses-3 {a listed check that passes must come off the list} {
+    top_plate::sorted settling {} {settling "rows fed from one end"}
+} {{{settling passes but is listed as a known miss, take it off the list}} {}}
+
+test misses-4 {an unlisted check that passes} {
+    top_plate::sorted settling {} {}
+} {{} {}}
+
 cleanupTests
 file delete -force $scratch

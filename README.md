@@ -39,7 +39,7 @@ The rest of the back end (top cell, views and register file) is listed as unbuil
 | `make compare` | the comparison of the sizing's hand values with ngspice alone |
 | `make check-layout` | the dummy and guard-ring check of every built layout (`layout/check_layout.tcl` in Magic) |
 | `make capacitance` | `signoff extract` of the array, then its group capacitances against the hand values (`tclsh benches/capacitance.tcl -hand`) |
-| `make top-plate` | `signoff extract` of the cdac and the comparator, then the hand Cp against their ngspice AC runs and the 16 C0 step against the linearity bench (`tclsh sizing/top_plate.tcl`), about a minute |
+| `make top-plate` | `signoff extract` of the cdac and the comparator, then the hand Cp against their ngspice AC runs, the 16 C0 step against the linearity bench and the 16 C0 settling at ss against a quarter LSB (`tclsh sizing/top_plate.tcl`), about a minute |
 | `make study` | the sampling-gate study at the three corners (`tclsh study/sampling.tcl`), not part of `make check` |
 
 The test command is `make check`.
