@@ -53,9 +53,12 @@ inverters in series (control to G_off, G_off to G_on) and two nfet_01v8
 switches, one from the bottom plate to the rail selected while the control is
 high (gated by G_on) and one to the other rail (gated by G_off). NMOS
 switches are used on both rails, because a PMOS with its source near 0.64 V
-barely conducts at ss. The switches of one driver overlap for about an
-inverter delay at each edge, which draws a short current between vrefp and
-vrefn.
+barely conducts at ss. When a control rises, G_off falls an inverter delay
+before G_on rises, so the switches break before they make (in the extracted
+run at ss both are off for about 50 ps). When the controls fall at the start
+of sampling, G_off rises before G_on falls, so both switches conduct for
+about an inverter delay and draw a short current between vrefp and vrefn.
+That current was not measured.
 
 .. list-table:: Drivers, for each k (group 2^k C0) and the 1 C0 units
    :header-rows: 1
