@@ -4,7 +4,7 @@ export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = guard_ring pair_cc cap_array mirror_p comparator cdac
 NETLISTS = $(wildcard netlist/*.spice)
-SIZING = $(filter-out sizing/compare.tcl sizing/top_plate.tcl,$(wildcard sizing/*.tcl)) $(wildcard sizing/benches/comparator_*.sp) benches/decision.sp
+SIZING = $(filter-out sizing/compare.tcl sizing/top_plate.tcl,$(wildcard sizing/*.tcl)) $(wildcard sizing/benches/comparator_*.sp) benches/decision.sp benches/conversion.sp benches/kickback.sp
 
 all: build/sizes.tcl $(CELLS:%=build/gds/%.gds)
 

@@ -5,6 +5,7 @@ namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable corners {tt {vdd 1.8 temp 27} ss {vdd 1.62 temp 125} ff {vdd 1.98 temp -40}}
     variable netlists {netlist/comparator.spice netlist/pair_cc.spice netlist/mirror_p.spice}
+    variable includes {benches/sar_logic.spice}
     variable minutes 30
     variable usage "usage: tclsh benches/run.tcl ?-corner tt|ss|ff? ?-vdd V? ?-seed N? ?-netlist path ...? BENCH.sp"
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
@@ -106,6 +107,8 @@ proc bench::options {arguments} {
 # title, models, corner and cells, then the bench
 proc bench::deck {text options} {
     variable corners
+    variable includes
+    variable root
     set corner [dict get $options corner]
     set seed [dict get $options seed]
     set lines [split $text \n]
@@ -123,6 +126,15 @@ proc bench::deck {text options} {
         lappend deck ".lib $library ${corner}_mm" ".option seed=$seed"
     }
     lappend deck ".temp [dict get $corners $corner temp]" ".param vdd=[dict get $options vdd]"
+
+    # what the sign-off configuration includes in every run
+    foreach name $includes {
+        set path [file join $root $name]
+        if {![file isfile $path] || ![file readable $path]} {
+            fail "include $path cannot be read"
+        }
+        lappend deck ".include $path"
+    }
     foreach path [dict get $options netlists] {
         if {![file isfile $path] || ![file readable $path]} {
             fail "netlist $path cannot be read"

@@ -96,7 +96,10 @@ First review
      - serious
      - The kickback bench runs six comparisons as in a conversion and
        reports the larger side.
-     - *planned*: the ``kickback`` row.
+     - *now*: ``benches/kickback.sp``, six comparisons with the controls
+       held, on the block's schematic (0.44 mV at tt, 0.59 mV at ss, 0.42 mV
+       at ff); the ``kickback`` row stays pending until the block is laid
+       out.
    * - R7
      - The offset budget left out the regenerative pair of the latch and any
        systematic offset, which gives σ of about 2.7 mV.
@@ -158,8 +161,12 @@ Second review
        (code 63 before 15, 16 and 31, code 0 before 32, 47 and 48). Errors
        are counted in the carry-code frames.
      - *now*: the full-scale settling study in ``study/sampling.tcl``,
-       which leaves at most 0.037 LSB after 8 ns at ss with the sized gate.
-       *planned*: the ``carry_codes`` row with the far-end frames.
+       which leaves at most 0.037 LSB after 8 ns at ss with the sized gate,
+       and ``benches/conversion.sp``, whose carry frames each follow a frame
+       of code 63 or 0. On the block's schematic the carry codes are right at
+       tt and ff and four read one code out at ss, from the gain error of a
+       schematic without wiring; the ``carry_codes`` row stays pending until
+       the block is laid out.
    * - S2
      - Checkerboard and uniform patterns cannot see a register-file decoder
        that swaps or ignores address bits, because the swapped words hold
@@ -177,8 +184,12 @@ Second review
      - Each decision has a time limit after which a fixed bit is stored, and
        the rising edge of sample resets the sequencer, clkc and the
        controls. A frame is placed on the mid-scale threshold.
-     - *planned*: the SAR model of the conversion bench and the
-       ``conversion_time`` row.
+     - *now*: ``benches/sar_logic.spice``, with a 2 ns time limit and the
+       fixed bit 1, tested by ``sar-2`` (a comparator that never decides),
+       ``sar-3`` (an answer after the limit) and ``sar-4`` (sample rising
+       during a conversion); the mid-scale frame of
+       ``benches/conversion.sp``. The ``conversion_time`` row stays pending
+       until the block is laid out.
    * - S4
      - Both latch nodes rise together when clkc rises, so a buffer that
        switches on their common rise gives a false decision, which the
@@ -206,8 +217,12 @@ Second review
        corner.
      - *now*: the gain budget of ``sizing/size.tcl`` (``gain-10`` to
        ``gain-12``) and the sampled-gain study, which agrees with the
-       budget's scaled values within 1 %. *planned*: the ``gain_error`` row
-       with the sampled gain.
+       budget's scaled values within 1 %; ``gain_error_pct`` of
+       ``benches/conversion.sp``, the 16 C0 step over the sampled gain of a
+       code 63 and a code 0 frame, tested on an ideal block in
+       ``tests/conversion.test``. On the block's schematic the sampled gain
+       is 1.014 at every corner. The ``gain_error`` row stays pending until
+       the block is laid out.
 
 Simulated check and amended comparator
 --------------------------------------
@@ -336,3 +351,54 @@ on the extracted cell (D2).
      - *now*: the settling check of ``sizing/top_plate.tcl`` on the
        extracted cdac, listed as a known miss. *planned*: the
        ``conversion_time`` and ``carry_codes`` rows on ``sar_backend``.
+
+Review of the block plan
+------------------------
+
+A review of the plan for the conversion loop, its repairs and the block's
+layout found B1 to B5. B3 to B5 concern the benches of the loop. B1 and B2
+are taken up with the loop on the extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B3
+     - CI took 44 min 26 s on two cores at review, and three corners of a
+       13-frame conversion at a 5 ps step and the offset samples of an rc
+       comparator would not fit the hour.
+     - serious
+     - The remaining time is split among the new benches before they are
+       written, the offset bench is made faster, and the conversion bench's
+       time step is chosen for a few minutes a run and checked once against
+       a 5 ps run. The comparator stays capacitance-only.
+     - *now*: the CI time table of the sign-off chapter, timed on a fresh
+       clone on two cores, and the time-step check recorded in the back-end
+       chapter.
+   * - B4
+     - On the mid-scale threshold the residue is the block's own offset and
+       resolves in about 1.5 ns, so no frame reaches the time limit, and a
+       comparator that answers just after the limit could be stored as a
+       second decision.
+     - serious
+     - The bench also prints a stalled frame (hold, time limit and five of
+       the run's slowest cycles), and the limit is set so that it fits 12 ns
+       at ss. A model test has the comparator answer 0.1 ns after the limit.
+     - *now*: ``conv_ns`` of ``benches/conversion.sp`` (a 2 ns limit; the
+       stalled frame is 11.02 ns at ss on the block's schematic, against
+       9.14 ns for the slowest frame converted) and ``sar-3``.
+   * - B5
+     - A code 0 or 63 frame after a mid-range frame keeps part of its input
+       step, so a sampled gain taken from it reads low, and a second
+       computation at tt compares with a hand value that is zero by
+       construction.
+     - serious
+     - The sampled gain comes from the first frame and a code 0 frame after
+       another code 0 frame, and the second computation is made at ff.
+     - *now*: ``gain_error_pct`` of ``benches/conversion.sp`` (frames 0 and
+       7) and the second computation at ff in the back-end chapter.

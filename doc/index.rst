@@ -15,5 +15,6 @@ preamplifier of section II.C and a StrongARM latch.
    primitives
    comparator
    cdac
+   sar_backend
    signoff
    design_review

@@ -15,14 +15,18 @@ Each listed cell is checked for DRC (the kit's KLayout deck and Magic's full
 rules), LVS against its hand-written netlist (Magic extraction and netgen),
 and extraction of the netlist with parasitics that the benches simulate.
 The cells are ``pair_cc``, ``guard_ring``, ``cap_array``, ``mirror_p``,
-``comparator`` and ``cdac``.
+``comparator``, ``cdac`` and ``sar_backend``. ``sar_backend`` has no layout
+yet (``layout = ""``), so the command only notes it and runs its rows on its
+schematic, as the items ``ROW/schematic``, while the rows themselves stay
+pending.
 ``cap_array`` is extracted with capacitance only (``parasitics = "c"``),
 because Magic's resistance extraction fails on cells without MOS devices.
 ``comparator`` is extracted with capacitance only to keep the offset rows
 within CI's time (see the comparator chapter), and the others with
 resistance too.
-Every ngspice run of the sign-off uses one thread. The results are written to
-``build/signoff/sar_backend/report.json``.
+Every ngspice run of the sign-off uses one thread, and every run includes
+``benches/sar_logic.spice``, the SAR model of the block's benches. The
+results are written to ``build/signoff/sar_backend/report.json``.
 
 Only a last line of ``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means
 that every failing item is on the pending list.
@@ -57,8 +61,9 @@ Corners
 Benches
 -------
 
-Two benches run on the extracted ``comparator`` and one on the extracted
-``cdac``, described in the comparator and CDAC chapters.
+Two benches run on the extracted ``comparator``, one on the extracted
+``cdac`` and two on ``sar_backend``, described in the comparator, CDAC and
+back-end chapters.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +81,14 @@ Two benches run on the extracted ``comparator`` and one on the extracted
    * - ``linearity``
      - ``tclsh benches/linearity.tcl``, a command bench on ``cdac``
      - ``dnl`` and ``inl`` (tt, ss and ff, within ±0.25 LSB)
+   * - ``conversion``
+     - ``benches/conversion.sp``
+     - ``carry_codes`` (tt and ss, no wrong code), ``gain_error`` (tt, ss
+       and ff, within ±2 %), ``conversion_time`` (tt, ss and ff, at most
+       12 ns) and the stretch row ``energy`` (tt, at most 1.0 pJ)
+   * - ``kickback``
+     - ``benches/kickback.sp``
+     - ``kickback`` (tt, ss and ff, at most 2 mV)
 
 Pending list
 ------------

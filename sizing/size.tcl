@@ -31,6 +31,9 @@ namespace eval size {
 
     # device width grid, um
     variable width_grid 0.05
+
+    # benches that bias the block's vrefp port
+    variable reference_decks {benches/conversion.sp benches/kickback.sp}
 }
 
 proc size::fail {message} {
@@ -261,9 +264,38 @@ proc size::netlist_rules {result} {
     return $rules
 }
 
+# decks that take vrefp from the sizing on their .param line
+proc size::update_decks {result mode} {
+    variable root
+    variable reference_decks
+    set stale {}
+    if {![dict exists $result dac vrefp]} {
+        return $stale
+    }
+    set value [format %g [dict get $result dac vrefp]]
+    foreach name $reference_decks {
+        set path [file join $root $name]
+        set text [read_text $path deck]
+        set count [regsub -all -line -nocase {^(\.param\s.*\mvrefp\s*=\s*)[^\s{}]+} $text "\\1$value" updated]
+        if {$count != 1} {
+            fail "$name has $count .param lines that set vrefp, not one"
+        }
+        if {$updated eq $text} continue
+        if {$mode eq "check"} {
+            lappend stale $name
+        } else {
+            set handle [open $path w]
+            puts -nonewline $handle $updated
+            close $handle
+            puts "updated $name"
+        }
+    }
+    return $stale
+}
+
 proc size::update_netlists {result mode} {
     variable root
-    set stale {}
+    set stale [update_decks $result $mode]
     dict for {name spec} [netlist_rules $result] {
         lassign $spec rules fingers
         set path [file join $root $name]

@@ -154,8 +154,8 @@ set bench_text "* title\nvsupply vdd 0 {vdd}\n.end"
 
 test deck-1 {title, nominal models, corner and cells, then the bench} {
     set options [bench::options [list -netlist [case through.spice] bench.sp]]
-    string map [list [bench::pdk_root] PDK [case through.spice] THROUGH] [bench::deck $bench_text $options]
-} "* title\n.lib PDK/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n.include THROUGH\nvsupply vdd 0 {vdd}\n.end"
+    string map [list [bench::pdk_root] PDK [case through.spice] THROUGH $root ROOT] [bench::deck $bench_text $options]
+} "* title\n.lib PDK/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n.param vdd=1.8\n.include ROOT/benches/sar_logic.spice\n.include THROUGH\nvsupply vdd 0 {vdd}\n.end"
 
 test deck-2 {a seed draws mismatch} {
     set options [bench::options [list -corner ss -seed 7 -netlist [case through.spice] bench.sp]]

@@ -482,4 +482,80 @@ test netlist-10 {array with a dummy missing} -setup {
     set size::root $saved
 } -result {netlist/cap_array.spice has 35 instances matching ^xd, the sizing gives 36}
 
+proc deck_root {name conversion kickback} {
+    set top [array_root $name [array_netlist 5.75 64 36]]
+    file mkdir [file join $top benches]
+    foreach deck {conversion kickback} {
+        set handle [open [file join $top benches $deck.sp] w]
+        puts -nonewline $handle [set $deck]
+        close $handle
+    }
+    return $top
+}
+
+proc deck {vrefp} {
+    return "* deck\n.param vrefp=$vrefp vrefn=0 common=0.9\nvsupply vdd 0 {vdd}\n"
+}
+
+set sized_reference {pair {wf 5.35 l 0.35 fingers 8} dac {side 5.75 vrefp 0.641}}
+
+test deck-1 {decks that bias vrefp as the sizing gives} -setup {
+    set saved $size::root
+    set size::root [deck_root deck_equal [deck 0.641] [deck 0.641]]
+} -body {
+    size::update_netlists $sized_reference check
+} -cleanup {
+    set size::root $saved
+} -result {}
+
+test deck-2 {a deck's vrefp one millivolt off} -setup {
+    set saved $size::root
+    set size::root [deck_root deck_off [deck 0.641] [deck 0.642]]
+} -body {
+    sizing_error {size::update_netlists $sized_reference check}
+} -cleanup {
+    set size::root $saved
+} -result {netlists differ from the sizing, run tclsh sizing/size.tcl: benches/kickback.sp}
+
+test deck-3 {vrefp written in place} -setup {
+    set saved $size::root
+    set size::root [deck_root deck_write [deck 0.6] [deck 0.641]]
+} -body {
+    size::update_netlists $sized_reference write
+    set handle [open [file join $size::root benches conversion.sp]]
+    set text [read $handle]
+    close $handle
+    expr {$text eq [deck 0.641]}
+} -cleanup {
+    set size::root $saved
+} -output "updated benches/conversion.sp\n" -result 1
+
+test deck-4 {a deck without its vrefp line} -setup {
+    set saved $size::root
+    set size::root [deck_root deck_none [deck 0.641] "* deck\nvreferencep vrefp 0 0.641\n"]
+} -body {
+    sizing_error {size::update_netlists $sized_reference check}
+} -cleanup {
+    set size::root $saved
+} -result {benches/kickback.sp has 0 .param lines that set vrefp, not one}
+
+test deck-5 {a deck that sets vrefp twice} -setup {
+    set saved $size::root
+    set size::root [deck_root deck_twice "[deck 0.641].param vrefp=0.7\n" [deck 0.641]]
+} -body {
+    sizing_error {size::update_netlists $sized_reference check}
+} -cleanup {
+    set size::root $saved
+} -result {benches/conversion.sp has 2 .param lines that set vrefp, not one}
+
+test deck-6 {a missing deck} -setup {
+    set saved $size::root
+    set size::root [deck_root deck_missing [deck 0.641] [deck 0.641]]
+    file delete [file join $size::root benches conversion.sp]
+} -body {
+    string match "deck *conversion.sp cannot be read" [sizing_error {size::update_netlists $sized_reference check}]
+} -cleanup {
+    set size::root $saved
+} -result 1
+
 cleanupTests

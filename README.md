@@ -2,7 +2,7 @@
 
 Biscal is the 6-bit asynchronous SAR back end of a SAR-assisted cyclic ADC, and the library of layout primitives it is built from, on the SKY130 1.8 V devices. The back end samples the cyclic stage's residue on a top-plate-sampled CDAC and resolves it with a diode-loaded preamplifier and a StrongARM latch. Every device size comes from one sizing script, every layout from a Magic Tcl generator, and every cell is signed off after extraction over corners and mismatch.
 
-The library currently holds the sizing script, four primitives, the comparator and the CDAC:
+The library currently holds the sizing script, four primitives, the comparator, the CDAC and the schematic of the back end with the benches of its conversion loop:
 
 | Cell | Content |
 |---|---|
@@ -12,8 +12,9 @@ The library currently holds the sizing script, four primitives, the comparator a
 | `mirror_p` | pfet_01v8 bias mirror, reference and output interdigitated, dummy fingers at both row ends, inside an n+ ring |
 | `comparator` | diode-loaded preamplifier on `pair_cc`, output equaliser, PMOS-input StrongARM latch and non-inverting buffers, biased by `mirror_p`, inside one substrate ring |
 | `cdac` | `cap_array` with an lvt transmission gate sampling each top plate and eighteen NMOS bottom-plate drivers for split-capacitor switching, inside one substrate ring |
+| `sar_backend` | the back end, `cdac` and `comparator`, as a schematic; its conversion and kickback benches run it with an XSPICE model of the SAR logic (`benches/sar_logic.spice`) |
 
-The rest of the back end (top cell, views and register file) is listed as unbuilt in `signoff/pending`. The reference manual is in `doc/`.
+The rest of the back end (the block's layout, its views and the register file) is listed as unbuilt in `signoff/pending`. The reference manual is in `doc/`.
 
 ## Tools
 
