@@ -542,19 +542,30 @@ Benches
 bisects the differential input over ±100 mV with ``alterparam`` and
 ``reset`` to below 0.5 mV (nine steps). Each step runs two 4 ns clkc cycles
 and reads the second decision. It then ramps the input by 0.1 mV per cycle
-from 1 mV below that point to 1 mV above and back (41 cycles in one
+from 0.5 mV below that point to 0.5 mV above and back (21 cycles in one
 transient, after one cycle that is not read). The offset is the mean of the
-upward and downward switching points.
+upward and downward switching points. The search leaves the threshold within
+0.2 mV of its result, and in 40 samples at ss at each of 1.62 V and 1.5 V
+every switching point fell within 0.2 mV of it, so the ramp has 0.3 mV to
+spare at both ends.
 
 The first decision after the operating point and every later one, which
 follows an equaliser pulse, have different thresholds on the extracted cell.
 In one sample at ss the preamplifier's differential output 2 ns after the
 pulse was 7.2 mV against 10.4 mV at the operating point for the same input,
-about 1.2 mV input-referred, and at 1.5 V the gap exceeded the ramp's ±1 mV
-in five of 40 samples when the bisection read the first decision. Both the
-search and the ramp therefore read decisions that follow a pulse. A search that ran off an end of the
-range prints that end (±100 mV), and a ramp without both switching points
-prints 999 mV, so the row fails instead of the run being void.
+about 1.2 mV input-referred, and at 1.5 V the gap exceeded 1 mV in five of
+40 samples when the bisection read the first decision. Both the search and
+the ramp therefore read decisions that follow a pulse. A search that ran off
+an end of the range prints that end (±100 mV), and a ramp without both
+switching points prints 999 mV, so the row fails instead of the run being
+void.
+
+The clkc period is 4 ns with a 2 ns low phase, because the extracted cell's
+threshold depends on how long the reset lasts. One sample at ss read
+1.52 mV with 3 ns low, 1.81 mV with 2 ns, 2.69 mV with 1.5 ns and 7.86 mV
+with 1 ns. The 1.96 ns high phase is kept as well, because near the
+threshold a decision at 1.5 V takes up to 1.8 ns. A largest time step of
+30 ps or 50 ps instead of 20 ps moved some samples by up to one ramp step.
 
 ``benches/decision.sp`` prints ``tdec_outp_ns``, ``tdec_outn_ns`` and their
 larger value ``tdec_ns``. It runs +1 mV and −1 mV at the 0.9 V common mode
@@ -566,7 +577,9 @@ Both decks drive each output into 10 fF. ``tclsh benches/run.tcl`` runs
 either deck outside ``signoff`` on the schematic or any netlist, at a corner,
 with an optional mismatch seed, and fails on any ngspice error or missing
 figure. ``tests/benches.test`` plants ±3 mV and ±150 mV in series with the
-input and reads them back, and plants stuck and swapped outputs.
+input and reads them back, and plants stuck and swapped outputs. It also
+moves the threshold by 0.8 mV after the search, past the ramp's reach, which
+must print 999 mV.
 
 Layout
 ------

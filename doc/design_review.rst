@@ -305,8 +305,9 @@ ngspice runs (K1 to K5).
        of CI on two cores.
      - moderate
      - Bisection to 0.5 mV and a 0.1 mV ramp over ±1 mV, about 50 cycles.
-     - *now*: ``benches/offset.sp`` (9 bisection cycles and 41 ramp
-       cycles) and the CI time recorded with this landing.
+     - *now*: ``benches/offset.sp`` (9 bisection steps of two cycles and
+       21 ramp cycles over ±0.5 mV) and the CI time recorded with this
+       landing.
 
 CDAC check
 ----------

@@ -85,6 +85,7 @@ if {[testConstraint ngspice]} {
     foreach planted {3mv minus_3mv 150mv minus_150mv} {
         start $planted -netlist [case planted_$planted.spice] -netlist $core {*}$cells $offset
     }
+    start moved -netlist [case moved_threshold.spice] -netlist $core {*}$cells $offset
     start supply -corner ss -vdd 1.5 [case supply.sp]
     start garbled [case garbled.sp]
     start unprinted [case unprinted.sp]
@@ -258,6 +259,10 @@ test offset-2 {-3 mV planted reads back} -constraints ngspice -body {
 test offset-3 {beyond the range, the end that the search ran off} -constraints ngspice -body {
     concat [shown 150mv offset_mv] [shown minus_150mv offset_mv]
 } -result {100 -100}
+
+test offset-4 {a threshold beyond the ramp's reach fails the row} -constraints ngspice -body {
+    shown moved offset_mv
+} -result 999
 
 # decision
 
