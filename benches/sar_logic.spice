@@ -8,15 +8,13 @@
 + hold=0.15n logic=0.24n window=0.75n time_limit=2n
 
 * every gate delay is one tick. The buffers that set the hold delay, the
-* logic delay, the window and the time limit take off the ticks and the half
-* ramp on their paths, so each holds between the 50 % points of the analog
-* edges.
+* logic delay and the window take off the ticks and the half ramp on their
+* paths, so each holds between the 50 % points of the analog edges.
 .param tick=1p ramp=20p
 .param start_delay={hold - 6*tick - ramp/2}
 .param control_delay={logic - 4*tick - ramp/2}
 .param clock_delay={logic - 8*tick - ramp/2}
 .param step_delay={window + clock_delay}
-.param limit_delay={time_limit + tick + ramp/2}
 
 * analog to digital at vdd/2
 abridge [sample outp outn vss vdd] [sampled outp_d outn_d zero one] sense
@@ -95,9 +93,17 @@ ago5 [cur5 ready5] go5 gate_and
 ago6 [cur6 ready6] go6 gate_and
 arequest [go1 go2 go3 go4 go5 go6] request gate_or
 
-* a decision not made within the limit of clkc rising
-atimeout request timeout timing
-.model timing d_buffer(rise_delay={limit_delay} fall_delay={tick})
+* A decision not made within the limit of clkc rising. The limit is timed by
+* a capacitor that a current charges to vdd/2 while clkc is requested, not
+* by a delay buffer, because a buffer's pending rise was seen to survive the
+* fall of its input after a rejected time step and time out the next frame.
+atimer [request] [requested] timer_drive
+.model timer_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={ramp} t_fall={ramp})
+ctimer timer vss 1p
+itimer vss timer {0.5p*vdd/time_limit}
+sclear timer vss vss requested clearing
+.model clearing sw(vt={-vdd/2} vh=0 ron=1 roff=1e12)
+atimeout [timer] [timeout] sense
 
 * outputs
 aclock request clock_d clocking

@@ -215,3 +215,108 @@ the sampling gates are open when the held values are read, 10 ps before it.
 ``kick_mv`` is the largest deviation of either top plate from its held value
 from there to one logic delay and one window after the sixth decision, where
 a seventh clkc would rise (design review R6).
+
+Figures on the schematic
+------------------------
+
+The block's rows run on its schematic, which holds the hand-written netlists
+of the cdac and the comparator and no wiring. The figures below are from
+``signoff sim signoff/sar_backend.toml conversion --schematic`` and the same
+for ``kickback``, one corner a run (runs of 2026-12-21 on commit 32cbc8a).
+The rows themselves stay pending until the block is laid out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``carry_errors``
+     - 0
+     - 4 (codes 15, 16, 47, 48 read 16, 17, 46, 47)
+     - 0
+     - 0, at tt and ss
+   * - ``carry_margin_mv``
+     - 0.61 mV
+     - −6.17 mV
+     - 1.29 mV
+     -
+   * - ``gain_error_pct``
+     - +3.70 %
+     - +4.09 %
+     - +3.52 %
+     - within ±2 %
+   * - ``conv_ns``, stalled frame
+     - 10.38 ns
+     - 11.02 ns
+     - 9.59 ns
+     - at most 12 ns
+   * - slowest frame converted
+     - 8.51 ns
+     - 9.14 ns
+     - 7.94 ns
+     -
+   * - ``energy_pj`` (vdd, vrefp)
+     - 10.50 pJ (8.63, 1.88)
+     - 9.57 pJ (7.54, 2.03)
+     - 11.71 pJ (9.91, 1.81)
+     - at most 1.0 pJ, at tt, stretch
+   * - ``kick_mv``
+     - 0.44 mV
+     - 0.59 mV
+     - 0.42 mV
+     - at most 2 mV
+
+The gain error is high at every corner because vrefp (0.641 V) is set by the
+sizing for the top-plate capacitance of the laid-out block, which includes
+about 100 fF of wiring per side that the schematic does not have. Codes 63
+and 0 read 62 and 1 at every corner for the same reason, and at ss the carry
+codes fail. The sampled gain is 1.014 at every corner.
+
+The stalled frame sets ``conv_ns`` at every corner. The mid-scale frame is
+the slowest one converted at every corner, but its residue is the block's own
+offset and resolves well within the time limit, so it stays far below the
+stalled frame, as design review B4 expected. The logic
+delay seen by the block is about 10 ps longer than 0.24 ns, because the
+model's bridge sees an output's crossing at the next time step.
+
+The energy is out of reach, as design review K4 expected. The preamplifier's
+tail current alone (100 µA) takes 3.6 pJ of a 20 ns frame at tt.
+
+Checks of the bench
+-------------------
+
+**Time step.** The conversion at ss was run once with a largest time step of
+5 ps against the bench's 20 ps (runs of 2026-12-21 from the signoff deck of
+that corner, one core each while the machine was shared). All fourteen codes
+are equal, ``conv_ns`` is 10.954 ns against 11.020 ns (0.6 %), the gain error
++4.087 % against +4.088 % and the carry margin −6.152 mV against −6.166 mV.
+The 5 ps run took 9 min 49 s and the 20 ps run 3 min 27 s.
+
+**Conversion time.** In a second run of the same deck at ss, with outp and
+outn summed by a behavioural source, the edges of clkc and of the comparator
+outputs were read with ``meas``. The hold read from them is 0.152 ns. Each
+cycle is the logic delay, the window and the next decision read from those
+edges, and the stalled frame built from the five largest is 10.985 ns,
+against 11.023 ns from the bench in the same run (0.35 %). The mean logic
+delay read from the edges is 251 ps.
+
+**Gain error at ff.** The sizing's hand gain error at ff is −1.45 %, relative
+to tt, for a top-plate capacitance of 286.9 fF at ff that includes 100 fF of
+wiring. Its absolute value at ff, the hand DAC step of 0.2999 V over the hand
+sampled gain of 1.0146 and 16 LSB, is −1.47 %. Without the wiring the hand
+step is 0.3067 V and the hand gain error +0.73 %. The bench gives +3.52 %,
+with a sampled gain of 1.0145 that agrees with the hand value, and a DAC step
+of 0.3151 V. The rest of the difference is in the comparator's input
+capacitance. For the 300 mV step of the 16 C0 group the preamplifier is
+steered, so its input pair loads the plates far less than the small-signal
+127 fF of the hand Cp. A separate transient of the schematic cdac at ff,
+sampling the code 63 input and then raising ctlp[4], gave a step of
+0.3194 V with nothing on the plates, 0.3159 V with the comparator held in
+reset and 0.3086 V with a fixed 146.3 fF per plate, the hand value at ff.
+The comparator thus loads each plate like about 47 fF, and with that step the
+hand gain error is +3.75 %, 0.23 points from the bench. The sign of the bench
+figure agrees with the hand value: a DAC step larger than 16 LSB times the
+sampled gain reads positive.

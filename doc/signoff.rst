@@ -149,3 +149,57 @@ planted pair (the decision at 1 mV goes the wrong way), so the copy keeps the
 sizes it was given and remakes only the layouts. The ``msb_unit_design`` copy
 is rebuilt the same way, because the sizing's count check refuses an array
 netlist of 63 units.
+
+Time in CI
+----------
+
+``.ci/run`` must end within 60 minutes on a machine of two cores. It is timed
+on a fresh clone with an empty HOME, confined to two cores with
+``taskset -c 0,1``, whenever a bench or a fault is added. The budget below was
+set before the benches of the back end were written, from the run at the
+CDAC's landing (39 min 15 s) and single runs of the new benches on one core.
+
+.. list-table:: Wall time on two cores, in minutes
+   :header-rows: 1
+
+   * - Part
+     - Budget
+     - Measured
+   * - ``make``: sizing, its netlist check and the layouts
+     - 5
+     - MAKE
+   * - project tests (``tests/all.tcl``), of which the SAR model and the
+       back-end benches on ideal blocks
+     - 10, of which 2
+     - TESTS
+   * - ``sizing/compare.tcl``, layout check, capacitance and top-plate
+       comparisons
+     - 3
+     - COMPARE
+   * - ``signoff run``: lock, DRC, LVS and extraction
+     - 3
+     - CHECKS
+   * - ``signoff run``: offset rows, 80 samples at ss
+     - 8
+     - OFFSET
+   * - ``signoff run``: decision and linearity rows
+     - 1
+     - OTHER
+   * - ``signoff run``: conversion bench, tt, ss and ff
+     - 6
+     - CONVERSION
+   * - ``signoff run``: kickback bench, tt, ss and ff
+     - 1
+     - KICKBACK
+   * - ``signoff run``: faults, of which ``half_input_w`` with 40 offset
+       samples
+     - 8
+     - FAULTS
+   * - total
+     - 45
+     - TOTAL
+
+The offset bench was made about twice as fast for this budget, with the same
+samples (see the comparator chapter). The conversion bench runs the block's
+schematic with a largest time step of 20 ps, about three minutes a corner on
+one core.
