@@ -68,6 +68,7 @@ let carry[5] = 1
 let carry[8] = 1
 let carry[10] = 1
 let carry[12] = 1
+let edge = 10p
 let early = 20p
 let read = 19.95n
 let weights = vector(6)
@@ -111,7 +112,7 @@ let lsb_v = v(lsb_value)[0]
 let index = 0
 while index lt frames
   let start = index*frame
-  let falling = start + sampling
+  let falling = start + sampling + edge
   let ending = start + frame
   let step = 0
   let code = 0
@@ -241,7 +242,7 @@ let index = 0
 while index lt frames
   let wanted = codes[index]
   let got = converted[index]
-  let length_ns = 1e9*(decided[6*index + 5] - index*frame - sampling)
+  let length_ns = 1e9*(decided[6*index + 5] - index*frame - sampling - edge)
   echo frame $&index input $&wanted code $&got length $&length_ns ns
   let index = index + 1
 end

@@ -353,6 +353,49 @@ on the extracted cell (D2).
        extracted cdac, listed as a known miss. *planned*: the
        ``conversion_time`` and ``carry_codes`` rows on ``sar_backend``.
 
+Back-end check
+--------------
+
+When the back end's benches first ran on its schematic, the gain error
+missed its row at every corner (E1), and the faster offset bench showed that
+the comparator's threshold depends on the length of its reset (E2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - On the block's schematic the gain error is +3.70 % at tt, +4.09 % at
+       ss and +3.52 % at ff, and at ss codes 15, 16, 47 and 48 read one code
+       out. vrefp comes from a hand Cp with 100 fF of wiring, which the
+       schematic lacks, and with the comparator's small-signal input
+       capacitance (127 fF at tt). For the 300 mV step of the 16 C0 group
+       the preamplifier is steered and loads each plate like about 47 fF
+       (at ff).
+     - serious
+     - Not fixed yet: vrefp is to be set from the conversion gain simulated
+       at tt on the extracted cells (design review L2).
+     - *now*: ``gain_error_pct`` and ``carry_errors`` of
+       ``benches/conversion.sp`` on the schematic, the second computation at
+       ff in the back-end chapter, and the pending rows ``gain_error`` and
+       ``carry_codes``.
+   * - E2
+     - The extracted comparator's threshold moves with the length of its
+       reset. One sample at ss read 1.52 mV with 3 ns of reset, 1.81 mV with
+       2 ns and 7.86 mV with 1 ns, and other samples moved alike. The
+       offset row is measured with 2 ns of reset, while a conversion resets
+       the comparator for about 1 ns (the logic delay and the window).
+     - serious
+     - Not fixed yet: to be taken up with the comparator's speed after
+       extraction.
+     - *none*: the offset bench keeps 2 ns of reset. The conversion bench
+       will see the effect on the extracted cells.
+
 Review of the block plan
 ------------------------
 

@@ -28,10 +28,6 @@ set supply 18e3
 set reference 6.41e3
 set bias 10e-6
 
-# the bench times a frame from the start of the sample fall, half its 20 ps
-# ramp ahead of the 50 % point that the hold counts from
-set ramp 10e-12
-
 # top-plate capacitance that scales the 16 C0 step to (1 + error/100) 16 LSB
 proc parasitic {error} {
     expr {16 * $::c0 * $::vrefp / ((1 + $error / 100.0) * 16 * $::lsb) - 32 * $::c0}
@@ -186,7 +182,7 @@ test conversion-2 {energy per frame from the loads and the bias} -constraints ng
 test conversion-3 {conversion time is the stalled frame, the slowest frame shorter} -constraints ngspice -body {
     set cycle [expr {$logic + $window + $delay}]
     set stalled [expr {1e9 * ($hold + $time_limit + 5 * $cycle)}]
-    set slowest [expr {1e9 * ($ramp + $hold + $delay + 5 * $cycle)}]
+    set slowest [expr {1e9 * ($hold + $delay + 5 * $cycle)}]
     list [near [figure exact conv_ns] $stalled 0.05] [near [figure exact stalled_ns] $stalled 0.05] \
         [near [figure exact slowest_ns] $slowest 0.05]
 } -result {near near near}
@@ -219,7 +215,7 @@ test conversion-7 {slow comparisons early or late: the five slowest cycles and t
     set fast [expr {$logic + $window + $delay}]
     set late [expr {$logic + $window + $slow}]
     set stalled [expr {1e9 * ($hold + $time_limit + 3 * $late + 2 * $fast)}]
-    set slowest [expr {1e9 * ($ramp + $hold + $delay + 2 * $fast + 3 * $late)}]
+    set slowest [expr {1e9 * ($hold + $delay + 2 * $fast + 3 * $late)}]
     set values {}
     foreach name {slow_early slow_late} {
         set conv [figure $name conv_ns]
