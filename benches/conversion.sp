@@ -70,7 +70,6 @@ let carry[10] = 1
 let carry[12] = 1
 let edge = 10p
 let early = 20p
-let read = 19.95n
 let weights = vector(6)
 let weights[0] = 32
 let weights[1] = 16
@@ -201,12 +200,12 @@ let rank = 0
 while rank lt 5
   let longest = vecmax(remaining)
   let stalled = stalled + longest
-  let taken = 0
+  let removed = 0
   let place = 0
   while place lt length(remaining)
-    if taken eq 0 and remaining[place] eq longest
+    if removed eq 0 and remaining[place] eq longest
       let remaining[place] = 0
-      let taken = 1
+      let removed = 1
     end
     let place = place + 1
   end

@@ -264,6 +264,21 @@ proc size::netlist_rules {result} {
     return $rules
 }
 
+# a file that differs from the sizing is written, or in check mode reported
+proc size::stale {name path text updated mode} {
+    if {$updated eq $text} {
+        return 0
+    }
+    if {$mode eq "check"} {
+        return 1
+    }
+    set handle [open $path w]
+    puts -nonewline $handle $updated
+    close $handle
+    puts "updated $name"
+    return 0
+}
+
 # decks that take vrefp from the sizing on their .param line
 proc size::update_decks {result mode} {
     variable root
@@ -280,14 +295,8 @@ proc size::update_decks {result mode} {
         if {$count != 1} {
             fail "$name has $count .param lines that set vrefp, not one"
         }
-        if {$updated eq $text} continue
-        if {$mode eq "check"} {
+        if {[stale $name $path $text $updated $mode]} {
             lappend stale $name
-        } else {
-            set handle [open $path w]
-            puts -nonewline $handle $updated
-            close $handle
-            puts "updated $name"
         }
     }
     return $stale
@@ -307,14 +316,8 @@ proc size::update_netlists {result mode} {
                 fail "$name has $found instances matching $pattern, the sizing gives $wanted"
             }
         }
-        if {$updated eq $text} continue
-        if {$mode eq "check"} {
+        if {[stale $name $path $text $updated $mode]} {
             lappend stale $name
-        } else {
-            set handle [open $path w]
-            puts -nonewline $handle $updated
-            close $handle
-            puts "updated $name"
         }
     }
     if {[llength $stale]} {
