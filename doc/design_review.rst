@@ -97,7 +97,7 @@ First review
      - The kickback bench runs six comparisons as in a conversion and
        reports the larger side.
      - *now*: ``benches/kickback.sp``, six comparisons with the controls
-       held, on the block's schematic (0.44 mV at tt, 0.59 mV at ss, 0.42 mV
+       held, on the block's schematic (0.44 mV at tt, 0.60 mV at ss, 0.42 mV
        at ff); the ``kickback`` row stays pending until the block is laid
        out.
    * - R7
@@ -371,7 +371,7 @@ the comparator's threshold depends on the length of its reset (E2).
      - Covered by
    * - E1
      - On the block's schematic the gain error is +3.70 % at tt, +4.09 % at
-       ss and +3.52 % at ff, and at ss codes 15, 16, 47 and 48 read one code
+       ss and +3.51 % at ff, and at ss codes 15, 16, 47 and 48 read one code
        out. vrefp comes from a hand Cp with 100 fF of wiring, which the
        schematic lacks, and with the comparator's small-signal input
        capacitance (127 fF at tt). For the 300 mV step of the 16 C0 group
@@ -434,8 +434,8 @@ are taken up with the loop on the extracted cells.
        the run's slowest cycles), and the limit is set so that it fits 12 ns
        at ss. A model test has the comparator answer 0.1 ns after the limit.
      - *now*: ``conv_ns`` of ``benches/conversion.sp`` (a 2 ns limit; the
-       stalled frame is 11.02 ns at ss on the block's schematic, against
-       9.14 ns for the slowest frame converted) and ``sar-3``.
+       stalled frame is 11.00 ns at ss on the block's schematic, against
+       9.12 ns for the slowest frame converted) and ``sar-3``.
    * - B5
      - A code 0 or 63 frame after a mid-range frame keeps part of its input
        step, so a sampled gain taken from it reads low, and a second

@@ -92,7 +92,11 @@ window and limit take off the gate delays and half the 20 ps output ramp of
 their paths, so each delay holds between the 50 % points of the analog edges.
 The first clkc starts on the falling edge of sample rather than on its level,
 because the operating point sees sample at 0 V in its first iteration, before
-any digital delay is in force.
+any digital delay is in force. The time limit is timed by a 1 pF capacitor
+that a constant current charges to vdd/2 in 2 ns while clkc is requested and
+that a switch clears otherwise. A delay buffer of 2 ns was used first, but in
+runs with an ideal block its pending rise sometimes survived the fall of its
+input after a rejected time step and stored a fixed bit in the next frame.
 
 ``tests/sar.test`` runs the model in an ideal loop (a capacitor DAC switched
 by behavioural sources and a latched behavioural comparator):
@@ -221,9 +225,8 @@ Figures on the schematic
 
 The block's rows run on its schematic, which holds the hand-written netlists
 of the cdac and the comparator and no wiring. The figures below are from
-``signoff sim signoff/sar_backend.toml conversion --schematic`` and the same
-for ``kickback``, one corner a run (runs of 2026-12-21 on commit 32cbc8a).
-The rows themselves stay pending until the block is laid out.
+``signoff run`` in ``.ci/run`` on a fresh clone of commit ec1c7ce, confined to
+two cores. The rows themselves stay pending until the block is laid out.
 
 .. list-table::
    :header-rows: 1
@@ -246,26 +249,31 @@ The rows themselves stay pending until the block is laid out.
    * - ``gain_error_pct``
      - +3.70 %
      - +4.09 %
-     - +3.52 %
+     - +3.51 %
      - within ±2 %
+   * - sampled gain
+     - 1.0140
+     - 1.0144
+     - 1.0145
+     -
    * - ``conv_ns``, stalled frame
-     - 10.38 ns
-     - 11.02 ns
-     - 9.59 ns
+     - 10.35 ns
+     - 11.00 ns
+     - 9.60 ns
      - at most 12 ns
    * - slowest frame converted
-     - 8.51 ns
-     - 9.14 ns
-     - 7.94 ns
+     - 8.49 ns
+     - 9.12 ns
+     - 7.93 ns
      -
    * - ``energy_pj`` (vdd, vrefp)
-     - 10.50 pJ (8.63, 1.88)
+     - 10.52 pJ (8.65, 1.87)
      - 9.57 pJ (7.54, 2.03)
      - 11.71 pJ (9.91, 1.81)
      - at most 1.0 pJ, at tt, stretch
    * - ``kick_mv``
      - 0.44 mV
-     - 0.59 mV
+     - 0.60 mV
      - 0.42 mV
      - at most 2 mV
 
@@ -273,7 +281,7 @@ The gain error is high at every corner because vrefp (0.641 V) is set by the
 sizing for the top-plate capacitance of the laid-out block, which includes
 about 100 fF of wiring per side that the schematic does not have. Codes 63
 and 0 read 62 and 1 at every corner for the same reason, and at ss the carry
-codes fail. The sampled gain is 1.014 at every corner.
+codes fail.
 
 The stalled frame sets ``conv_ns`` at every corner. The mid-scale frame is
 the slowest one converted at every corner, but its residue is the block's own
@@ -288,9 +296,14 @@ tail current alone (100 µA) takes 3.6 pJ of a 20 ns frame at tt.
 Checks of the bench
 -------------------
 
+These checks ran on the signoff deck of ss at commit 32cbc8a, before the time
+limit moved to a capacitor and frames were timed from the 50 % point of
+sample. That deck gives the same codes as the run above, and a ``conv_ns`` of
+11.020 ns against 11.001 ns.
+
 **Time step.** The conversion at ss was run once with a largest time step of
-5 ps against the bench's 20 ps (runs of 2026-12-21 from the signoff deck of
-that corner, one core each while the machine was shared). All fourteen codes
+5 ps against the bench's 20 ps (runs of 2026-12-21, one core each while the
+machine was shared). All fourteen codes
 are equal, ``conv_ns`` is 10.954 ns against 11.020 ns (0.6 %), the gain error
 +4.087 % against +4.088 % and the carry margin −6.152 mV against −6.166 mV.
 The 5 ps run took 9 min 49 s and the 20 ps run 3 min 27 s.
@@ -307,9 +320,9 @@ delay read from the edges is 251 ps.
 to tt, for a top-plate capacitance of 286.9 fF at ff that includes 100 fF of
 wiring. Its absolute value at ff, the hand DAC step of 0.2999 V over the hand
 sampled gain of 1.0146 and 16 LSB, is −1.47 %. Without the wiring the hand
-step is 0.3067 V and the hand gain error +0.73 %. The bench gives +3.52 %,
-with a sampled gain of 1.0145 that agrees with the hand value, and a DAC step
-of 0.3151 V. The rest of the difference is in the comparator's input
+step is 0.3067 V, the hand sampled gain 1.0149 and the hand gain error
++0.73 %. The bench gives +3.51 %, with a sampled gain of 1.0145 that agrees
+with the hand value, and a DAC step of 0.3151 V. The rest of the difference is in the comparator's input
 capacitance. For the 300 mV step of the 16 C0 group the preamplifier is
 steered, so its input pair loads the plates far less than the small-signal
 127 fF of the hand Cp. A separate transient of the schematic cdac at ff,
@@ -317,6 +330,6 @@ sampling the code 63 input and then raising ctlp[4], gave a step of
 0.3194 V with nothing on the plates, 0.3159 V with the comparator held in
 reset and 0.3086 V with a fixed 146.3 fF per plate, the hand value at ff.
 The comparator thus loads each plate like about 47 fF, and with that step the
-hand gain error is +3.75 %, 0.23 points from the bench. The sign of the bench
+hand gain error is +3.75 %, 0.24 points from the bench. The sign of the bench
 figure agrees with the hand value: a DAC step larger than 16 LSB times the
 sampled gain reads positive.

@@ -167,39 +167,49 @@ CDAC's landing (39 min 15 s) and single runs of the new benches on one core.
      - Measured
    * - ``make``: sizing, its netlist check and the layouts
      - 5
-     - MAKE
+     - 4.2
    * - project tests (``tests/all.tcl``), of which the SAR model and the
        back-end benches on ideal blocks
      - 10, of which 2
-     - TESTS
+     - 4.6, of which 1.7
    * - ``sizing/compare.tcl``, layout check, capacitance and top-plate
        comparisons
      - 3
-     - COMPARE
+     - 4.9
    * - ``signoff run``: lock, DRC, LVS and extraction
      - 3
-     - CHECKS
+     - 0.7
    * - ``signoff run``: offset rows, 80 samples at ss
      - 8
-     - OFFSET
+     - 8.2
    * - ``signoff run``: decision and linearity rows
      - 1
-     - OTHER
+     - 0.3
    * - ``signoff run``: conversion bench, tt, ss and ff
      - 6
-     - CONVERSION
+     - 4.3
    * - ``signoff run``: kickback bench, tt, ss and ff
      - 1
-     - KICKBACK
+     - 0.5
    * - ``signoff run``: faults, of which ``half_input_w`` with 40 offset
        samples
      - 8
-     - FAULTS
+     - 9.1
    * - total
      - 45
-     - TOTAL
+     - 36.8
 
-The offset bench was made about twice as fast for this budget, with the same
-samples (see the comparator chapter). The conversion bench runs the block's
-schematic with a largest time step of 20 ps, about three minutes a corner on
-one core.
+The measured column is from ``.ci/run`` on a fresh clone of commit ec1c7ce
+with an empty HOME and CI=true, under ``taskset -c 0,1``, which took
+36 min 49 s. Each line's time comes from the time stamps of the run's output.
+The rows of ``signoff run`` share their 13.3 minutes by the time their ngspice
+runs took (1,031 s for the 80 offset samples, 541 s for the three conversion
+runs, 55 s for the six kickback transients). The comparisons run over their
+budget because ``sizing/top_plate.tcl`` alone takes 2.6 minutes.
+
+For this budget the offset bench ramps over ±0.5 mV around the bisection
+result instead of ±1 mV. On 40 samples at 1.62 V and at 1.5 V it gave the
+same offsets as before at about 60 % of the time a sample (15.6 s against
+25.4 s on average, on a shared machine), and in the run above a sample took
+12.9 s. Its clock period stays at 4 ns (see the comparator chapter). The conversion bench runs the block's schematic with a largest time step
+of 20 ps, about three minutes a corner on one core.
