@@ -87,9 +87,10 @@ time limit of clkc rising, the model stores the fixed bit and goes on.
 
 The logic delay is the plan's figure at ss, used at every corner, so the
 model is never faster than a real implementation. Every XSPICE delay is set
-explicitly. Each gate takes 1 ps, and the buffers that set the hold, logic,
-window and limit take off the gate delays and half the 20 ps output ramp of
-their paths, so each delay holds between the 50 % points of the analog edges.
+explicitly. Each gate takes 1 ps, and the buffers that set the hold, the
+logic delay and the window take off the gate delays and half the 20 ps output
+ramp of their paths, so each delay holds between the 50 % points of the
+analog edges.
 The first clkc starts on the falling edge of sample rather than on its level,
 because the operating point sees sample at 0 V in its first iteration, before
 any digital delay is in force. The time limit is timed by a 1 pF capacitor
