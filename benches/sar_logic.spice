@@ -95,8 +95,8 @@ arequest [go1 go2 go3 go4 go5 go6] request gate_or
 
 * A decision not made within the limit of clkc rising. The limit is timed by
 * a capacitor that a current charges to vdd/2 while clkc is requested, not
-* by a delay buffer, because a buffer's pending rise was seen to survive the
-* fall of its input after a rejected time step and time out the next frame.
+* by a delay buffer, because in a run with an ideal block a buffer's pending
+* rise outlived the fall of its input and timed out a step of the next frame.
 atimer [request] [requested] timer_drive
 .model timer_drive dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={ramp} t_fall={ramp})
 ctimer timer vss 1p

@@ -96,8 +96,8 @@ because the operating point sees sample at 0 V in its first iteration, before
 any digital delay is in force. The time limit is timed by a 1 pF capacitor
 that a constant current charges to vdd/2 in 2 ns while clkc is requested and
 that a switch clears otherwise. A delay buffer of 2 ns was used first, but in
-runs with an ideal block its pending rise sometimes survived the fall of its
-input after a rejected time step and stored a fixed bit in the next frame.
+a run with an ideal block its pending rise outlived the fall of its input and
+stored a fixed bit in the next frame. The cause inside ngspice was not found.
 
 ``tests/sar.test`` runs the model in an ideal loop (a capacitor DAC switched
 by behavioural sources and a latched behavioural comparator):
