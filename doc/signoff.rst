@@ -203,7 +203,7 @@ The measured column is from ``.ci/run`` on a fresh clone of commit ec1c7ce
 with an empty HOME and CI=true, under ``taskset -c 0,1``, which took
 36 min 49 s. Each line's time comes from the time stamps of the run's output.
 A second run on commit 5f75637 took 43 min 39 s with the same figures, every
-part 15 % to 30 % slower, with no other run on those two cores.
+part 15 % to 30 % slower, while no other job of the project ran.
 The rows of ``signoff run`` share their 13.3 minutes by the time their ngspice
 runs took (1,031 s for the 80 offset samples, 541 s for the three conversion
 runs, 55 s for the six kickback transients). The comparisons run over their
