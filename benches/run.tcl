@@ -274,8 +274,9 @@ proc bench::main {arguments} {
     if {[llength $names] == 0} {
         fail "bench $bench prints no figure"
     }
+    set deck [deck $text $options]
     set folder [run_folder $bench $options]
-    write_text [file join $folder deck.sp] [deck $text $options]
+    write_text [file join $folder deck.sp] $deck
     set values [values [simulate $folder] $names]
     foreach {name value} $values {
         puts "$name = $value"
