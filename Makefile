@@ -53,6 +53,14 @@ top-plate: all
 	signoff extract signoff/sar_backend.toml cdac comparator
 	tclsh sizing/top_plate.tcl
 
+# the conversion bench on the extracted cdac and comparator, in three forms
+# of the cdac at every corner; hours of simulation, so outside CI. Options
+# go in LOOP, for example LOOP="-corner ss -form rc -frames '63 16'"
+LOOP =
+loop: all
+	signoff extract signoff/sar_backend.toml cdac comparator
+	tclsh benches/loop.tcl $(LOOP)
+
 test: build/sizes.tcl
 	tclsh tests/all.tcl
 
@@ -75,4 +83,4 @@ check: all
 clean:
 	rm -rf build
 
-.PHONY: all sizes candidates test compare study check check-layout capacitance top-plate clean
+.PHONY: all sizes candidates test compare study check check-layout capacitance top-plate loop clean

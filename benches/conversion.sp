@@ -12,6 +12,7 @@ isink ibias 0 10u
 
 * codes 63 15 63 16 63 31 0 0 32 0 47 0 48, then the mid-scale threshold,
 * each at the centre of its code and stepped as its frame's sampling starts
+* frames begin: the input of each frame, from tclsh benches/loop.tcl
 vdifferential differential 0 pwl(
 + 0 {31.5*lsb} 20n {31.5*lsb} 20.1n {-16.5*lsb}
 + 40n {-16.5*lsb} 40.1n {31.5*lsb} 60n {31.5*lsb} 60.1n {-15.5*lsb}
@@ -20,6 +21,7 @@ vdifferential differential 0 pwl(
 + 180n {0.5*lsb} 180.1n {-31.5*lsb} 200n {-31.5*lsb} 200.1n {15.5*lsb}
 + 220n {15.5*lsb} 220.1n {-31.5*lsb} 240n {-31.5*lsb} 240.1n {16.5*lsb}
 + 260n {16.5*lsb} 260.1n 0)
+* frames end
 einp vinp common differential 0 0.5
 einn vinn common differential 0 -0.5
 
@@ -43,9 +45,11 @@ vlsb lsb_value 0 {lsb}
 set num_threads=1
 
 * made before the analysis, in the const plot
-let frames = 14
 let frame = 20n
 let sampling = 8n
+* frames begin: codes, carry frames and gain frames, from tclsh benches/loop.tcl
+let frames = 14
+let stop = 280n
 let codes = vector(frames)
 let codes[0] = 63
 let codes[1] = 15
@@ -68,6 +72,9 @@ let carry[5] = 1
 let carry[8] = 1
 let carry[10] = 1
 let carry[12] = 1
+let gain_high = 0
+let gain_low = 7
+* frames end
 let edge = 10p
 let early = 20p
 let weights = vector(6)
@@ -89,13 +96,13 @@ let slowest_ns = 0
 let stalled_ns = 0
 let sampled_gain = 0
 let dac_step = 0
-let gain_error_pct = 0
+let gain_error_pct = 1e3
 let energy_pj = 0
 let energy_vdd_pj = 0
 let energy_vrefp_pj = 0
 let energy_vrefn_pj = 0
 
-tran 10p 280n 0 20p
+tran 10p $&stop 0 20p
 
 let half = v(vdd)[0]/2
 let ref_p = v(vrefp)[0]
@@ -217,15 +224,21 @@ if stalled_ns gt conv_ns
   let conv_ns = stalled_ns
 end
 
-* gain: the 16 C0 step over the sampled gain of frames 0 and 7 (codes 63 and
-* 0, the second code 0 after a code 0), against 16 LSB
-let sampled_gain = (residue[0] - residue[42])/(63*lsb_v)
-let step_p = residue[1] - residue[0]
-let step_n = residue[43] - residue[42]
-let dac_step = (step_n - step_p)/2
-let gain_error_pct = 100*(dac_step/sampled_gain/(16*lsb_v) - 1)
+* gain: the 16 C0 step over the sampled gain of a code 63 frame from the
+* operating point and a code 0 frame after a code 0 frame, against 16 LSB.
+* Frames without such a pair leave the figure at 1000 %.
+if gain_low ge 0
+  let high_first = 6*gain_high
+  let low_first = 6*gain_low
+  let sampled_gain = (residue[high_first] - residue[low_first])/(63*lsb_v)
+  let step_p = residue[high_first + 1] - residue[high_first]
+  let step_n = residue[low_first + 1] - residue[low_first]
+  let dac_step = (step_n - step_p)/2
+  let gain_error_pct = 100*(dac_step/sampled_gain/(16*lsb_v) - 1)
+end
 
-* energy of frames 1 to 13 from vdd, vrefp and vrefn, the input left out
+* energy of the frames after the first from vdd, vrefp and vrefn, the input
+* left out
 let first = frame
 let last = frames*frame
 meas tran charge_vdd integ i(vsupply) from=$&first to=$&last
@@ -241,8 +254,24 @@ let index = 0
 while index lt frames
   let wanted = codes[index]
   let got = converted[index]
-  let length_ns = 1e9*(decided[6*index + 5] - index*frame - sampling - edge)
+  let base = index*frame + sampling + edge
+  let first_step = 6*index
+  let length_ns = 1e9*(decided[first_step + 5] - base)
   echo frame $&index input $&wanted code $&got length $&length_ns ns
+  let d1 = 1e9*(decided[first_step] - base)
+  let d2 = 1e9*(decided[first_step + 1] - base)
+  let d3 = 1e9*(decided[first_step + 2] - base)
+  let d4 = 1e9*(decided[first_step + 3] - base)
+  let d5 = 1e9*(decided[first_step + 4] - base)
+  let d6 = 1e9*(decided[first_step + 5] - base)
+  echo frame $&index decisions $&d1 $&d2 $&d3 $&d4 $&d5 $&d6 ns
+  let r1 = 1e3*residue[first_step]
+  let r2 = 1e3*residue[first_step + 1]
+  let r3 = 1e3*residue[first_step + 2]
+  let r4 = 1e3*residue[first_step + 3]
+  let r5 = 1e3*residue[first_step + 4]
+  let r6 = 1e3*residue[first_step + 5]
+  echo frame $&index residues $&r1 $&r2 $&r3 $&r4 $&r5 $&r6 mV
   let index = index + 1
 end
 print sampled_gain dac_step slowest_ns stalled_ns

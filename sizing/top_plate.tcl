@@ -2,6 +2,7 @@
 package require Tcl 8.6
 source [file join [file dirname [info script]] compare.tcl]
 source [file join [file dirname [info script]] .. benches linearity.tcl]
+source [file join [file dirname [info script]] .. benches loop.tcl]
 
 namespace eval top_plate {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -67,47 +68,7 @@ proc top_plate::array_capacitance {data} {
 # dropped, in seconds where the rc netlist took over 25 minutes. The
 # settling deck keeps the resistors.
 proc top_plate::merged {text} {
-    set lines {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        switch -regexp -- [string tolower [string index [lindex $words 0] 0]] {
-            r {
-                if {[llength $words] != 4} {
-                    fail "line $number: unparsed resistor: $line"
-                }
-                lassign $words - one two
-                if {[capacitance::net $one] ne [capacitance::net $two]} {
-                    fail "line $number: resistor joins [capacitance::net $one] and [capacitance::net $two]"
-                }
-                continue
-            }
-            c {
-                if {[llength $words] != 4} {
-                    fail "line $number: unparsed capacitor: $line"
-                }
-                lassign $words name one two value
-                set line "$name [capacitance::net $one] [capacitance::net $two] $value"
-            }
-            x {
-                set nodes {}
-                set rest {}
-                foreach word [lrange $words 1 end] {
-                    if {[string first = $word] >= 0 || [llength $rest]} {
-                        lappend rest $word
-                    } else {
-                        lappend nodes $word
-                    }
-                }
-                set model [lindex $nodes end]
-                set nodes [lmap node [lrange $nodes 0 end-1] {capacitance::net $node}]
-                set line [join [concat [lindex $words 0] $nodes [list $model] $rest]]
-            }
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
+    loop::merge $text all
 }
 
 proc top_plate::check_ratio {quantity value reference limit} {
