@@ -25,6 +25,24 @@ namespace eval loop {
     # failures at this revision with the corner's own res and cap, the
     # sizing's vrefp and the bench's window: key, then the reason
     variable misses {}
+    set stalled "the stalled frame: each cycle takes about 2 ns with the extracted comparator (design review L3)"
+    foreach form $forms {
+        lappend misses "tt $form conv_ns" $stalled "ss $form conv_ns" $stalled
+    }
+    foreach {form reason} {
+        c "cap high: the far-end frame's memory (5.9 mV at code 16) and a gain 2.4 % high (design review L2, B1)"
+        rc "the reference wiring's settling (design review L1) and the far-end frame's memory (13.3 mV at code 16)"
+        rc_refs_merged "the far-end frame's memory, 10.6 mV at code 16 with the signal wiring (design review L2, B1)"
+    } {
+        foreach case {{15 after 63} {16 after 63} {47 after 0} {48 after 0}} {
+            lappend misses "ss $form code $case" $reason
+        }
+        if {$form ne "c"} {
+            lappend misses "ss $form code 31 after 63" $reason "ss $form code 32 after 0" $reason
+        }
+    }
+    lappend misses "ss c gain_error_pct" "+2.45 %, vrefp set from the hand Cp with cap high (design review L2)" \
+        "ss rc gain_error_pct" "-2.57 %, the 16 C0 step unsettled through the reference wiring (design review L1, D2)"
 }
 
 proc loop::fail {message} {
@@ -560,6 +578,7 @@ proc loop::launch {queue jobs done} {
             set pipe [open [list | stdbuf -oL ngspice -b deck.sp 2>@1] r]
             cd $here
             set log [open [file join $folder run.log] w]
+            bench::write_text [file join $folder started] [clock seconds]\n
             fconfigure $pipe -blocking 0
             dict set running $pipe [list $folder $log [clock seconds] $done]
             fileevent $pipe readable [list loop::collect $pipe]
@@ -706,7 +725,11 @@ proc loop::main {arguments} {
         set parent [file normalize [dict get $options read]]
         foreach folder [lsort [glob -nocomplain -type d [file join $parent *]]] {
             if {![file isfile [file join $folder loop.run]] || ![file isfile [file join $folder run.log]]} continue
-            finished_run $folder 0 "" [expr {[file mtime [file join $folder run.log]] - [file mtime [file join $folder deck.sp]]}]
+            set started [string trim [bench::read_text [file join $folder started] "start time"]]
+            if {![string is integer -strict $started]} {
+                fail "[file join $folder started] holds no start time"
+            }
+            finished_run $folder 0 "" [expr {[file mtime [file join $folder run.log]] - $started}]
         }
         if {[llength $results] == 0} {
             fail "$parent holds no finished run"

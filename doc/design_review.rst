@@ -166,7 +166,9 @@ Second review
        of code 63 or 0. On the block's schematic the carry codes are right at
        tt and ff and four read one code out at ss, from the gain error of a
        schematic without wiring; the ``carry_codes`` row stays pending until
-       the block is laid out.
+       the block is laid out. ``make loop`` runs the same frames on the
+       extracted cells, where the far-end frame leaves up to 13.3 mV at ss
+       (design review B1).
    * - S2
      - Checkerboard and uniform patterns cannot see a register-file decoder
        that swaps or ignores address bits, because the swapped words hold
@@ -350,8 +352,11 @@ on the extracted cell (D2).
        strapped or fed from both ends, and the settling checked again on the
        extracted cell.
      - *now*: the settling check of ``sizing/top_plate.tcl`` on the
-       extracted cdac, listed as a known miss. *planned*: the
-       ``conversion_time`` and ``carry_codes`` rows on ``sar_backend``.
+       extracted cdac, listed as a known miss, and ``make loop`` in form
+       ``rc``, whose 16 C0 step at ss with res and cap nominal is 11.8 mV
+       short of the ``c`` form's in the window (design review L1).
+       *planned*: the ``conversion_time`` and ``carry_codes`` rows on
+       ``sar_backend``.
 
 Back-end check
 --------------
@@ -383,7 +388,8 @@ the comparator's threshold depends on the length of its reset (E2).
      - *now*: ``gain_error_pct`` and ``carry_errors`` of
        ``benches/conversion.sp`` on the schematic, the second computation at
        ff in the back-end chapter, and the pending rows ``gain_error`` and
-       ``carry_codes``.
+       ``carry_codes``. On the extracted cells with capacitance only,
+       ``make loop`` gives +1.45 % at tt, +2.45 % at ss and +1.19 % at ff.
    * - E2
      - The extracted comparator's threshold moves with the length of its
        reset. One sample at ss read 1.52 mV with 3 ns of reset, 1.81 mV with
@@ -395,6 +401,68 @@ the comparator's threshold depends on the length of its reset (E2).
        extraction.
      - *none*: the offset bench keeps 2 ns of reset. The conversion bench
        will see the effect on the extracted cells.
+
+Conversion loop at review
+-------------------------
+
+With the comparator and the cdac signed off, one conversion loop was run at
+review on their extractions, the cdac with its resistors merged, with only
+its supply resistors merged, or with its supply and reference resistors
+merged, at ss with res and cap nominal and in one case with cap high. It
+found L1 to L3. ``make loop`` (the back-end chapter) runs the same forms of
+the cdac at the locked corners and reproduces each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the cdac's wiring resistance, code 16 after code 63 converts to
+       17 at ss with the 0.75 ns window. The window must grow to 1.0 ns and
+       the conversion to 12.71 ns. With the reference resistance merged it
+       converts right in 11.15 ns.
+     - serious
+     - Not fixed yet: vrefp and vrefn are to be strapped to every driver,
+       and the settling judged in the loop on the cdac with its resistance.
+     - *now*: ``make loop`` in form ``rc``. At ss with res and cap nominal
+       code 16 converts to 17 (sixth residue +1.53 mV), and codes 31, 32 and
+       47 fail too; at ss with res and cap high all six carry codes fail and
+       the gain error reads −2.57 %, both listed misses. *planned*: the
+       cdac's repair, and the ``carry_codes`` and ``conversion_time`` rows
+       on the block.
+   * - L2
+     - The carry decisions at ss rest on 0.3 mV to 1.1 mV with the
+       references merged, and with cap high code 16 fails with capacitance
+       only. The sampled difference is about 2 % above the input, the DAC's
+       LSB about 3 % above 18.75 mV, and the top plates keep 4 mV to 6 mV of
+       the far-end input after 8 ns of tracking.
+     - serious
+     - Not fixed yet: vrefp is to be set from the conversion gain simulated
+       at tt, and the sampling gate sized for a quarter LSB of differential
+       error after a full-scale step.
+     - *now*: ``make loop``, which prints the residue at every decision.
+       With res and cap nominal at ss the margins of codes 15, 16, 47 and 48
+       are −0.15 mV to 0.76 mV with the references merged; at ss with res and cap high codes 15,
+       16, 47 and 48 fail with capacitance only and the gain error is
+       +2.45 %, listed misses. *planned*: the cdac's repair and the
+       ``gain_error`` row on the block.
+   * - L3
+     - The comparator's decision is mostly a fixed delay, 0.80 ns at 300 mV
+       and 1.27 ns at 1 mV at ss, so six decisions take 5.94 ns of 11.06 ns
+       against 5.4 ns in the plan.
+     - moderate
+     - Not fixed yet: the sizing is to carry junctions and wiring, and the
+       comparator layout to be compacted.
+     - *now*: ``make loop``, whose cycles are about 2 ns at tt and ss, so
+       the stalled frame misses 12 ns at tt (12.06 ns to 12.50 ns) and ss
+       (13.32 ns to 13.64 ns) in every form, listed misses; the
+       ``decision_time`` row. *planned*: the comparator's repair and the
+       ``conversion_time`` row on the block.
 
 Review of the block plan
 ------------------------
@@ -412,6 +480,35 @@ are taken up with the loop on the extracted cells.
      - Severity
      - Fix
      - Covered by
+   * - B1
+     - The sampling gate settles a 0.6 V step to a quarter LSB per plate,
+       but the plates step in opposite directions, so a code 16 frame after
+       code 63 keeps about 6.5 mV of the old input, and a 16 C0 settling
+       check cannot tell a strap that keeps code 16 from one that loses it.
+     - serious
+     - Not fixed yet: the gate is to be sized for a quarter LSB of
+       differential error after a full-scale step, and the repair judged by
+       the loop at ss with the cdac's resistance, with the margin of every
+       decision recorded.
+     - *now*: ``make loop``, whose first residue of the code 16 frame shows
+       what the code 63 frame leaves: +3.0 mV to +7.9 mV at ss with res and
+       cap nominal, +5.9 mV to +13.3 mV at ss with res and cap high, and
+       under 0.3 mV at tt. *planned*: the cdac's repair.
+   * - B2
+     - A block signed off with capacitance-only extraction passes
+       ``carry_codes`` and ``conversion_time`` at ss while its resistance
+       breaks code 16, and a resistive 13-frame run would take about 52
+       minutes per corner.
+     - serious
+     - CI keeps "c" for the block. One conversion at ss on the block's
+       extraction with its signal and reference resistance is run and
+       recorded, and both rows stay pending until it passes.
+     - *now*: ``make loop`` on the cells, where the forms differ as B2
+       expects at ss with res and cap nominal (every carry code right in
+       ``c``, four wrong in ``rc``); a fourteen-frame ``rc`` run took 27 to
+       40 minutes on one core while other runs shared the machine. The
+       locked pending row ``unbuilt:check:resistive_conversion``.
+       *planned*: the recorded resistive run of the block.
    * - B3
      - CI took 44 min 26 s on two cores at review, and three corners of a
        13-frame conversion at a 5 ps step and the offset samples of an rc

@@ -208,6 +208,11 @@ input step (design review B5). The 16 C0 step is the change of the residue
 from the first decision to the second, averaged over the same two frames,
 one step down and one up. The input sources are left out of the energy.
 
+For every frame the bench also echoes the code in and out, the six decision
+instants from the falling edge of sample, and the six residues. The frames
+sit between ``frames begin`` and ``frames end`` lines in two blocks, the
+input source and the code list, which ``make loop`` writes for other frames.
+
 The transient runs with a largest step of 20 ps.
 
 Kickback bench
@@ -334,3 +339,369 @@ The comparator thus loads each plate like about 47 fF, and with that step the
 hand gain error is +3.75 %, 0.24 points from the bench. The sign of the bench
 figure agrees with the hand value: a DAC step larger than 16 LSB times the
 sampled gain reads positive.
+
+Conversion on the extracted cells
+---------------------------------
+
+``make loop`` runs the conversion bench on a block made of the extracted
+cells, ``build/extracted/cdac.spice`` and ``build/extracted/comparator.spice``
+from ``signoff extract``, connected by ``netlist/sar_backend.spice`` as the
+block's layout will connect them. It is how the repairs of the cdac and the
+comparator are judged before the block is laid out. The comparator is
+extracted with capacitance only, as in sign-off. The cdac is extracted with
+its resistance and runs in three forms:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form
+     - Resistors kept
+     - Resistors in the cdac at 7a59342
+   * - ``c``
+     - none; the pieces of every net are joined
+     - 0
+   * - ``rc``
+     - every net but vdd and vss
+     - 1,689
+   * - ``rc_refs_merged``
+     - every net but vdd, vss, vrefp and vrefn, as with ideal reference
+       straps
+     - 1,353
+
+The extraction holds 10,180 resistors, 7,163 of them on vss and 1,328 on
+vdd, 165 on vrefp and 171 on vrefn, so the counts above follow from the
+extraction by subtraction. A resistor between two nets stops the run.
+
+Each corner is the locked limits' own: tt, ss at 1.62 V and 125 °C with res
+and cap high, and ff at 1.98 V and −40 °C with res and cap low. The deck
+includes the kit's model files in the order that signoff's decks do, which
+``tests/loop.test`` compares with the headers of signoff's decks at the three
+corners. ``.lib ... ss`` alone would leave res and cap nominal.
+
+``tclsh benches/loop.tcl`` takes these options, which ``make loop`` passes on
+from ``LOOP``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-corner``
+     - all
+     - tt, ss or ff, or a list
+   * - ``-form``
+     - all
+     - ``c``, ``rc`` or ``rc_refs_merged``, or a list
+   * - ``-frames``
+     - the bench's fourteen
+     - codes from 0 to 63 or ``threshold``, at least two
+   * - ``-vrefp``
+     - the sizing's
+     - vrefp in volts
+   * - ``-window``
+     - 0.75
+     - the model's window in ns
+   * - ``-res``, ``-cap``
+     - the corner's
+     - nominal, high or low; the kit pairs nominal only with nominal
+   * - ``-jobs``
+     - 3
+     - runs at once, one ngspice thread each
+   * - ``-read``
+     - 
+     - a finished run folder, judged again without simulating
+
+The frames are written into the bench's two frame blocks (the input's
+piecewise-linear source and the code list), so the loop and the sign-off
+bench share every measurement; the default list writes the committed blocks
+exactly. The sampled gain and ``gain_error_pct`` need a first frame of code
+63 and a code 0 frame after a code 0 frame. Without them the bench leaves
+``gain_error_pct`` at 1000 % and the loop does not judge it.
+
+Every run gets its folder under ``build/loop/`` with the deck, the netlists
+and the ngspice log. The loop prints each run as it ends: one line per frame
+with the code in and out, the six decision instants from the falling edge of
+sample, the residue read for each decision, and the frame's length, then the
+bench's figures. It ends with a table of the runs. ``carry_errors``,
+``conv_ns`` and ``gain_error_pct`` are judged against the rows of the locked
+limits, at the corners that each row names. A failure that is known at this
+revision is listed in ``loop::misses`` with its reason and printed as a known
+miss, and a listed case that passes fails the run until it is taken off the
+list. The list is read only when the corner's own res and cap, the sizing's
+vrefp and the bench's window are used.
+
+The frames of one run can be run again while designing, for example the
+code 16 frame after a code 63 frame at ss with the cdac's resistance:
+
+.. code-block:: none
+
+   make loop LOOP="-corner ss -form rc -frames '63 16'"
+
+``tests/loop.test`` covers the merge of resistors on a small netlist against
+a hand count, the frame blocks against the committed bench, the corner
+headers against signoff's decks, the reading of the locked limits and of a
+written run's frame table, the judgement just past each limit, the listed
+misses, and missing or garbled netlists, limits and output. It does not run
+ngspice on the extracted cells, which takes 5 to 40 minutes a run.
+
+Figures on the extracted cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives ``make loop`` on the cells at 7a59342, whose layouts are
+those of c94ea56, with the sizing's vrefp of 0.641 V and the bench's window
+of 0.75 ns (runs 20261221-113414 for the corners and 20261221-114001 for ss
+with res and cap nominal, three runs at a time, one core each). The margin
+is ``carry_margin_mv``, the least residue at a carry-frame decision signed by
+the bit that the code wants, so a negative margin means a residue on the
+wrong side. The slowest frame is the longest from sample falling to the
+sixth decision, and ``conv_ns`` is the larger of it and the stalled frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Form
+     - Wrong carry codes
+     - Margin (mV)
+     - Slowest frame (ns)
+     - ``conv_ns`` (ns)
+     - Gain error (%)
+     - Energy (pJ)
+     - Run time
+   * - tt
+     - ``c``
+     - none
+     - 6.54
+     - 10.02
+     - 12.06
+     - +1.45
+     - 13.94
+     - 5.5 min
+   * - tt
+     - ``rc``
+     - none
+     - 5.98
+     - 9.92
+     - 12.18
+     - −0.08
+     - 13.72
+     - 37 min
+   * - tt
+     - ``rc_refs_merged``
+     - none
+     - 6.35
+     - 10.06
+     - 12.50
+     - +1.42
+     - 14.02
+     - 27 min
+   * - ss
+     - ``c``
+     - 15, 16, 47, 48
+     - −3.91
+     - 11.29
+     - 13.64
+     - +2.45
+     - 12.47
+     - 5.5 min
+   * - ss
+     - ``rc``
+     - 15, 16, 31, 32, 47, 48
+     - −9.36
+     - 11.21
+     - 13.58
+     - −2.57
+     - 12.32
+     - 35 min
+   * - ss
+     - ``rc_refs_merged``
+     - 15, 16, 31, 32, 47, 48
+     - −6.72
+     - 11.15
+     - 13.32
+     - +1.80
+     - 12.52
+     - 26 min
+   * - ff
+     - ``c``
+     - none
+     - 7.69
+     - 8.91
+     - 10.62
+     - +1.19
+     - 15.70
+     - 10 min
+   * - ff
+     - ``rc``
+     - none
+     - 7.14
+     - 8.92
+     - 10.69
+     - +0.92
+     - 15.25
+     - 40 min
+   * - ff
+     - ``rc_refs_merged``
+     - none
+     - 7.38
+     - 8.90
+     - 10.60
+     - +1.29
+     - 15.76
+     - 24 min
+   * - ss, res and cap nominal
+     - ``c``
+     - none
+     - 1.71
+     - 11.13
+     - 13.14
+     - +1.49
+     - 12.27
+     - 5.6 min
+   * - ss, res and cap nominal
+     - ``rc``
+     - 16, 31, 32, 47
+     - −1.53
+     - 11.30
+     - 13.62
+     - −2.37
+     - 12.11
+     - 27 min
+   * - ss, res and cap nominal
+     - ``rc_refs_merged``
+     - none
+     - −0.15
+     - 11.28
+     - 13.68
+     - +1.10
+     - 12.31
+     - 18 min
+
+The run times are wall times while up to nine runs shared six to eight
+cores, so a run alone takes less.
+
+Every wrong code is one code out. At ss with cap high the carry codes fail in
+every form, and ``conv_ns`` misses 12 ns at tt and ss in every form. These
+are the failures of the corners as locked, and each is listed in
+``loop::misses`` with its reason:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Listed miss
+     - Runs
+     - Cause
+   * - carry codes at ss
+     - ``c``: 15, 16, 47, 48; ``rc`` and ``rc_refs_merged``: all six
+     - the far-end frame's memory and the conversion gain (design review
+       L2, B1), and in ``rc`` the settling of the references (L1)
+   * - ``conv_ns`` at tt and ss
+     - every form
+     - the stalled frame, whose five cycles take about 2 ns each with the
+       extracted comparator (design review L3)
+   * - ``gain_error_pct`` at ss
+     - ``c`` (+2.45 %), ``rc`` (−2.57 %)
+     - in ``c`` vrefp from the hand Cp with cap high (L2); in ``rc`` the
+       16 C0 step unsettled through the reference wiring in the window (L1,
+       D2)
+
+With res and cap nominal at ss the runs use other settings than the locked
+corner, so their failures are printed as failures and not read against the
+list.
+
+The sign of the gain error follows the settling. The bench reads the 16 C0
+step 20 ps before the second clkc rises, and with the references' resistance
+the step has not settled by then: the step of frame 0 at ss with res and cap
+nominal is 296.9 mV in ``rc`` against 308.7 mV in ``c``, the 11.8 mV error
+that design review D2 found on the 16 C0 step alone. The codes 63 and 0 read
+62 and 1 in several frames of the ``rc`` runs and at ss, because the sixth
+residue of a code at the end of the range is about 1 mV when the DAC steps
+are 1.4 % larger than the sampled gain times the LSB.
+
+The energy on the extracted cells at tt in ``c`` is 3.4 pJ above the
+schematic's (13.94 pJ against 10.52 pJ), 2.9 pJ of it from vdd.
+
+Residue of the far-end frame
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first residue of the code 16 frame after code 63 less the sampled gain
+times its input (−15.5 LSB) is what remains of the code 63 frame after 8 ns
+of tracking, with any offset that the sampling leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``c``
+     - ``rc``
+     - ``rc_refs_merged``
+   * - tt
+     - −0.29 mV
+     - +0.13 mV
+     - −0.04 mV
+   * - ss
+     - +5.86 mV
+     - +13.33 mV
+     - +10.56 mV
+   * - ss, res and cap nominal
+     - +3.02 mV
+     - +7.86 mV
+     - +6.05 mV
+
+At ss it pushes the residue towards the code 63 side, by about the 6.5 mV
+that design review B1 estimated for the gate's time constant, and by more
+with the resistance of the signal nets and with cap high. At tt it is gone.
+
+The figures of the review
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The review (design review L1 and L2) ran the same cells with its own
+sequencer at ss with res and cap nominal, which is what ``.lib ... ss``
+gives, and with cap high in one case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Review
+     - ``make loop``
+   * - capacitance only: every carry code right, 11.06 ns
+     - ``c``, res and cap nominal: every carry code right, slowest frame
+       11.13 ns
+   * - with the cdac's resistance: code 16 after 63 converts to 17, sixth
+       residue +0.5 mV
+     - ``rc``, res and cap nominal: code 16 converts to 17 with a sixth
+       residue of +1.53 mV; 31, 32 and 47 fail too
+   * - references merged: carry margins from 0.3 mV (code 15, second
+       decision) to 1.1 mV (code 16, sixth decision)
+     - ``rc_refs_merged``, res and cap nominal: every code right; 0.13 mV
+       on the wrong side at code 15's second decision, 0.76 mV at code 16's
+       sixth
+   * - cap high, capacitance only: code 16 fails
+     - ``c`` at ss: 15, 16, 47 and 48 fail
+
+Each of the review's cases is reproduced. The margins here are about 0.4 mV
+smaller than the review's, and in ``rc`` codes 31, 32 and 47 fail as well as
+code 16, which is the only one that the review's record names. The review's
+sequencer and the instant at which it read the residue are not the bench's.
+At code 15's second decision the residue is 0.13 mV on the wrong side and the
+decision is still right, so the comparator's threshold, or the residue's
+movement after it is read, makes up at least that much.
+
+Checks of the loop's figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Decision instants.** A cycle at a residue near 1 mV is the logic delay
+seen by the block (0.251 ns), the window (0.75 ns) and a decision at about
+1 mV, which signoff's ``decision_time`` row gives on the extracted comparator
+(0.989 ns at tt and 1.271 ns at ss, CI run of fc7bd81). At tt in ``c`` the
+sixth cycle of frame 2 (residue 0.59 mV) is 1.983 ns against 1.990 ns by
+that sum. At ss in ``c`` the sixth cycle of frame 0 (residue 0.48 mV) is
+2.314 ns against 2.272 ns, longer because the residue is below 1 mV.
+
+**Residues.** At tt in ``c`` the first residue of frame 3 is −294.77 mV
+against the sampled gain times the input, 1.01326 × −290.63 mV = −294.48 mV.
+The second is +12.34 mV against the first plus the 16 C0 step of 308.37 mV,
++13.60 mV. The 1.3 mV between them is the step of one side against the mean
+of the two sides.
+
