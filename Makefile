@@ -54,8 +54,8 @@ top-plate: all
 	tclsh sizing/top_plate.tcl
 
 # the conversion bench on the extracted cdac and comparator, in three forms
-# of the cdac at every corner; hours of simulation, so outside CI. Options
-# go in LOOP, for example LOOP="-corner ss -form rc -frames '63 16'"
+# of the cdac at every corner; nine runs of 5 to 35 minutes, so outside CI.
+# Options go in LOOP, for example LOOP="-corner ss -form rc -frames '63 16'"
 LOOP =
 loop: all
 	signoff extract signoff/sar_backend.toml cdac comparator

@@ -41,8 +41,8 @@ namespace eval loop {
             lappend misses "ss $form code 31 after 63" $reason "ss $form code 32 after 0" $reason
         }
     }
-    lappend misses "ss c gain_error_pct" "+2.45 %, vrefp set from the hand Cp with cap high (design review L2)" \
-        "ss rc gain_error_pct" "-2.57 %, the 16 C0 step unsettled through the reference wiring (design review L1, D2)"
+    lappend misses "ss c gain_error_pct" "about +2.4 %, vrefp set from the hand Cp with cap high (design review L2)" \
+        "ss rc gain_error_pct" "about -2.6 %, the 16 C0 step unsettled through the reference wiring (design review L1, D2)"
 }
 
 proc loop::fail {message} {

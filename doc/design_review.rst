@@ -353,7 +353,7 @@ on the extracted cell (D2).
        extracted cell.
      - *now*: the settling check of ``sizing/top_plate.tcl`` on the
        extracted cdac, listed as a known miss, and ``make loop`` in form
-       ``rc``, whose 16 C0 step at ss with res and cap nominal is 11.8 mV
+       ``rc``, whose 16 C0 step at ss with res and cap nominal is 12.0 mV
        short of the ``c`` form's in the window (design review L1).
        *planned*: the ``conversion_time`` and ``carry_codes`` rows on
        ``sar_backend``.
@@ -430,9 +430,9 @@ the cdac at the locked corners and reproduces each case.
      - Not fixed yet: vrefp and vrefn are to be strapped to every driver,
        and the settling judged in the loop on the cdac with its resistance.
      - *now*: ``make loop`` in form ``rc``. At ss with res and cap nominal
-       code 16 converts to 17 (sixth residue +1.53 mV), and codes 31, 32 and
+       code 16 converts to 17 (sixth residue +1.54 mV), and codes 31, 32 and
        47 fail too; at ss with res and cap high all six carry codes fail and
-       the gain error reads −2.57 %, both listed misses. *planned*: the
+       the gain error reads −2.59 %, both listed misses. *planned*: the
        cdac's repair, and the ``carry_codes`` and ``conversion_time`` rows
        on the block.
    * - L2
@@ -446,11 +446,11 @@ the cdac at the locked corners and reproduces each case.
        at tt, and the sampling gate sized for a quarter LSB of differential
        error after a full-scale step.
      - *now*: ``make loop``, which prints the residue at every decision.
-       With res and cap nominal at ss the margins of codes 15, 16, 47 and 48
-       are −0.15 mV to 0.76 mV with the references merged; at ss with res and cap high codes 15,
-       16, 47 and 48 fail with capacitance only and the gain error is
-       +2.45 %, listed misses. *planned*: the cdac's repair and the
-       ``gain_error`` row on the block.
+       With res and cap nominal at ss the margins of codes 15, 16, 47 and
+       48 are −0.13 mV to 0.76 mV with the references merged. At ss with
+       res and cap high codes 15, 16, 47 and 48 fail with capacitance only
+       and the gain error is +2.45 %, both listed misses. *planned*: the
+       cdac's repair and the ``gain_error`` row on the block.
    * - L3
      - The comparator's decision is mostly a fixed delay, 0.80 ns at 300 mV
        and 1.27 ns at 1 mV at ss, so six decisions take 5.94 ns of 11.06 ns
@@ -505,8 +505,8 @@ are taken up with the loop on the extracted cells.
        recorded, and both rows stay pending until it passes.
      - *now*: ``make loop`` on the cells, where the forms differ as B2
        expects at ss with res and cap nominal (every carry code right in
-       ``c``, four wrong in ``rc``); a fourteen-frame ``rc`` run took 27 to
-       40 minutes on one core while other runs shared the machine. The
+       ``c``, four wrong in ``rc``); a fourteen-frame ``rc`` run took 28 to
+       33 minutes on one core while five other runs shared the machine. The
        locked pending row ``unbuilt:check:resistive_conversion``.
        *planned*: the recorded resistive run of the block.
    * - B3

@@ -356,7 +356,7 @@ its resistance and runs in three forms:
 
    * - Form
      - Resistors kept
-     - Resistors in the cdac at 7a59342
+     - Resistors in the cdac at f4cabb1
    * - ``c``
      - none; the pieces of every net are joined
      - 0
@@ -409,7 +409,7 @@ from ``LOOP``:
      - 3
      - runs at once, one ngspice thread each
    * - ``-read``
-     - 
+     - none
      - a finished run folder, judged again without simulating
 
 The frames are written into the bench's two frame blocks (the input's
@@ -434,7 +434,7 @@ vrefp and the bench's window are used.
 The frames of one run can be run again while designing, for example the
 code 16 frame after a code 63 frame at ss with the cdac's resistance:
 
-.. code-block:: none
+.. code-block:: sh
 
    make loop LOOP="-corner ss -form rc -frames '63 16'"
 
@@ -443,15 +443,14 @@ a hand count, the frame blocks against the committed bench, the corner
 headers against signoff's decks, the reading of the locked limits and of a
 written run's frame table, the judgement just past each limit, the listed
 misses, and missing or garbled netlists, limits and output. It does not run
-ngspice on the extracted cells, which takes 5 to 40 minutes a run.
+ngspice on the extracted cells, which takes 5 to 35 minutes a run.
 
 Figures on the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The table gives ``make loop`` on the cells at 7a59342, whose layouts are
+The table gives ``make loop`` on the cells at f4cabb1, whose layouts are
 those of c94ea56, with the sizing's vrefp of 0.641 V and the bench's window
-of 0.75 ns (runs 20261221-113414 for the corners and 20261221-114001 for ss
-with res and cap nominal, three runs at a time, one core each). The margin
+of 0.75 ns. The margin
 is ``carry_margin_mv``, the least residue at a carry-frame decision signed by
 the bit that the code wants, so a negative margin means a residue on the
 wrong side. The slowest frame is the longest from sample falling to the
@@ -481,21 +480,21 @@ sixth decision, and ``conv_ns`` is the larger of it and the stalled frame.
    * - tt
      - ``rc``
      - none
-     - 5.98
-     - 9.92
+     - 5.99
+     - 9.93
      - 12.18
      - −0.08
      - 13.72
-     - 37 min
+     - 30 min
    * - tt
      - ``rc_refs_merged``
      - none
      - 6.35
-     - 10.06
+     - 10.02
      - 12.50
      - +1.42
      - 14.02
-     - 27 min
+     - 21 min
    * - ss
      - ``c``
      - 15, 16, 47, 48
@@ -504,82 +503,85 @@ sixth decision, and ``conv_ns`` is the larger of it and the stalled frame.
      - 13.64
      - +2.45
      - 12.47
-     - 5.5 min
+     - 5.2 min
    * - ss
      - ``rc``
      - 15, 16, 31, 32, 47, 48
      - −9.36
      - 11.21
      - 13.58
-     - −2.57
+     - −2.59
      - 12.32
-     - 35 min
+     - 28 min
    * - ss
      - ``rc_refs_merged``
      - 15, 16, 31, 32, 47, 48
-     - −6.72
+     - −6.69
      - 11.15
      - 13.32
      - +1.80
      - 12.52
-     - 26 min
+     - 18 min
    * - ff
      - ``c``
      - none
      - 7.69
-     - 8.91
-     - 10.62
+     - 8.90
+     - 10.61
      - +1.19
      - 15.70
-     - 10 min
+     - 6.5 min
    * - ff
      - ``rc``
      - none
-     - 7.14
-     - 8.92
-     - 10.69
-     - +0.92
-     - 15.25
-     - 40 min
+     - 7.18
+     - 8.90
+     - 10.68
+     - +0.91
+     - 15.26
+     - 33 min
    * - ff
      - ``rc_refs_merged``
      - none
-     - 7.38
-     - 8.90
+     - 7.37
+     - 8.92
      - 10.60
      - +1.29
      - 15.76
-     - 24 min
+     - 23 min
    * - ss, res and cap nominal
      - ``c``
      - none
      - 1.71
-     - 11.13
+     - 11.14
      - 13.14
      - +1.49
-     - 12.27
-     - 5.6 min
+     - 12.28
+     - 5.7 min
    * - ss, res and cap nominal
      - ``rc``
      - 16, 31, 32, 47
-     - −1.53
+     - −1.54
      - 11.30
      - 13.62
-     - −2.37
+     - −2.39
      - 12.11
      - 27 min
    * - ss, res and cap nominal
      - ``rc_refs_merged``
      - none
-     - −0.15
-     - 11.28
+     - −0.13
+     - 11.27
      - 13.68
-     - +1.10
+     - +1.09
      - 12.31
-     - 18 min
+     - 20 min
 
-The run times are wall times while up to nine runs shared six to eight
-cores, so a run alone takes less.
+The corners ran as ``make loop LOOP="-jobs 6"`` at f4cabb1 on six cores
+(run 20261221-122118, 44 minutes in all), and ss with res and cap nominal as
+``tclsh benches/loop.tcl -corner ss -res nominal -cap nominal`` at the same
+commit (run 20261221-130543, three runs at a time). The run times are wall
+times of one ngspice thread each while the other runs shared the machine.
 
 Every wrong code is one code out. At ss with cap high the carry codes fail in
 every form, and ``conv_ns`` misses 12 ns at tt and ss in every form. These
@@ -601,7 +603,7 @@ are the failures of the corners as locked, and each is listed in
      - the stalled frame, whose five cycles take about 2 ns each with the
        extracted comparator (design review L3)
    * - ``gain_error_pct`` at ss
-     - ``c`` (+2.45 %), ``rc`` (−2.57 %)
+     - ``c`` (+2.45 %), ``rc`` (−2.59 %)
      - in ``c`` vrefp from the hand Cp with cap high (L2); in ``rc`` the
        16 C0 step unsettled through the reference wiring in the window (L1,
        D2)
@@ -610,14 +612,18 @@ With res and cap nominal at ss the runs use other settings than the locked
 corner, so their failures are printed as failures and not read against the
 list.
 
-The sign of the gain error follows the settling. The bench reads the 16 C0
-step 20 ps before the second clkc rises, and with the references' resistance
-the step has not settled by then: the step of frame 0 at ss with res and cap
-nominal is 296.9 mV in ``rc`` against 308.7 mV in ``c``, the 11.8 mV error
-that design review D2 found on the 16 C0 step alone. The codes 63 and 0 read
-62 and 1 in several frames of the ``rc`` runs and at ss, because the sixth
-residue of a code at the end of the range is about 1 mV when the DAC steps
-are 1.4 % larger than the sampled gain times the LSB.
+In ``rc`` the gain error falls because the bench reads the 16 C0 step 20 ps
+before the second clkc rises, and with the references' resistance the step has
+not settled by then. At ss with res and cap nominal the step of frame 0 is
+296.9 mV in ``rc`` against 308.9 mV in ``c``, close to the 11.1 mV error that
+design review D2 found on the 16 C0 step alone.
+
+The codes 63 and 0 read 62 and 1 in several frames of the resistive runs at tt
+and of every run at ss with res and cap high. The sixth residue of code 63,
+ideally half an LSB (9.4 mV), is only 1.39 mV in frame 0 at tt in ``c``,
+because the five DAC steps add up to 597.10 mV, 1.4 % more than 31 LSB times
+the sampled gain. The memory of the frame before or the settling of the
+references then moves it across.
 
 The energy on the extracted cells at tt in ``c`` is 3.4 pJ above the
 schematic's (13.94 pJ against 10.52 pJ), 2.9 pJ of it from vdd.
@@ -638,7 +644,7 @@ of tracking, with any offset that the sampling leaves:
      - ``rc_refs_merged``
    * - tt
      - −0.29 mV
-     - +0.13 mV
+     - +0.14 mV
      - −0.04 mV
    * - ss
      - +5.86 mV
@@ -671,10 +677,10 @@ gives, and with cap high in one case:
    * - with the cdac's resistance: code 16 after 63 converts to 17, sixth
        residue +0.5 mV
      - ``rc``, res and cap nominal: code 16 converts to 17 with a sixth
-       residue of +1.53 mV; 31, 32 and 47 fail too
+       residue of +1.54 mV; 31, 32 and 47 fail too
    * - references merged: carry margins from 0.3 mV (code 15, second
        decision) to 1.1 mV (code 16, sixth decision)
-     - ``rc_refs_merged``, res and cap nominal: every code right; 0.13 mV
+     - ``rc_refs_merged``, res and cap nominal: every code right; 0.11 mV
        on the wrong side at code 15's second decision, 0.76 mV at code 16's
        sixth
    * - cap high, capacitance only: code 16 fails
@@ -684,7 +690,7 @@ Each of the review's cases is reproduced. The margins here are about 0.4 mV
 smaller than the review's, and in ``rc`` codes 31, 32 and 47 fail as well as
 code 16, which is the only one that the review's record names. The review's
 sequencer and the instant at which it read the residue are not the bench's.
-At code 15's second decision the residue is 0.13 mV on the wrong side and the
+At code 15's second decision the residue is 0.11 mV on the wrong side and the
 decision is still right, so the comparator's threshold, or the residue's
 movement after it is read, makes up at least that much.
 
@@ -702,6 +708,6 @@ that sum. At ss in ``c`` the sixth cycle of frame 0 (residue 0.48 mV) is
 **Residues.** At tt in ``c`` the first residue of frame 3 is −294.77 mV
 against the sampled gain times the input, 1.01326 × −290.63 mV = −294.48 mV.
 The second is +12.34 mV against the first plus the 16 C0 step of 308.37 mV,
-+13.60 mV. The 1.3 mV between them is the step of one side against the mean
-of the two sides.
++13.60 mV. The 1.3 mV between them is the step of one side against the mean of
+the two sides.
 

@@ -137,7 +137,7 @@ proc kit_lines {lines} {
 foreach corner {tt ss ff} {
     test header-$corner "the $corner deck includes what signoff's $corner deck includes, in order" -body {
         set limits [loop::read_limits [file join $root signoff sar_backend.limits.toml]]
-        set ours [loop::header [dict get $limits corners $corner] $corner $env(PDK_ROOT)]
+        set ours [loop::header [dict get $limits corners $corner] $corner [bench::pdk_root]]
         set theirs [split [string trim [bench::read_text [file join $fixtures signoff_${corner}_header.sp] fixture]] \n]
         expr {[kit_lines [lrange $ours 1 end]] eq [kit_lines [lrange $theirs 1 end]]}
     } -result 1
@@ -145,12 +145,12 @@ foreach corner {tt ss ff} {
 
 test header-1 {ss with res and cap nominal, a lone nominal, an unknown process or cap, a missing kit} -body {
     set corner {process ss vdd 1.62 temp 125 res nominal cap nominal}
-    set lines [kit_lines [loop::header $corner ss $env(PDK_ROOT)]]
+    set lines [kit_lines [loop::header $corner ss [bench::pdk_root]]]
     list [lsearch -inline $lines *parameters_cap*] [lsearch -inline $lines *rescap/*__lin.spice] \
         [lsearch -inline $lines *parameters_fet*] \
-        [failure {loop::header [dict replace $corner res low] ss $env(PDK_ROOT)}] \
-        [failure {loop::header [dict replace $corner process xx] ss $env(PDK_ROOT)}] \
-        [failure {loop::header [dict replace $corner cap huge] ss $env(PDK_ROOT)}] \
+        [failure {loop::header [dict replace $corner res low] ss [bench::pdk_root]}] \
+        [failure {loop::header [dict replace $corner process xx] ss [bench::pdk_root]}] \
+        [failure {loop::header [dict replace $corner cap huge] ss [bench::pdk_root]}] \
         [string match "model file * cannot be read" [failure {loop::header $corner ss /nonexistent}]]
 } -result {{.include continuous/parameters_cap_nom.spice} {.include rescap/res_typical__cap_typical__lin.spice} {.include continuous/parameters_fet_ss.spice} {corner ss: the kit pairs res and cap nominal only with each other} {corner ss: process xx is not one of the kit's} {corner ss: cap huge is not nominal, high or low} 1}
 

@@ -41,7 +41,7 @@ The rest of the back end (the block's layout, its views and the register file) i
 | `make check-layout` | the dummy and guard-ring check of every built layout (`layout/check_layout.tcl` in Magic) |
 | `make capacitance` | `signoff extract` of the array, then its group capacitances against the hand values (`tclsh benches/capacitance.tcl -hand`) |
 | `make top-plate` | `signoff extract` of the cdac and the comparator, then the hand Cp against their ngspice AC runs, the 16 C0 step against the linearity bench and the 16 C0 settling at ss against a quarter LSB (`tclsh sizing/top_plate.tcl`), about a minute |
-| `make loop` | `signoff extract` of the cdac and the comparator, then the conversion bench on them at tt, ss and ff in three forms of the cdac (`tclsh benches/loop.tcl`, options in `LOOP`); hours of simulation, not part of `make check` |
+| `make loop` | `signoff extract` of the cdac and the comparator, then the conversion bench on them at tt, ss and ff in three forms of the cdac (`tclsh benches/loop.tcl`, options in `LOOP`); 44 minutes with `LOOP="-jobs 6"` on six cores, not part of `make check` |
 | `make study` | the sampling-gate study at the three corners (`tclsh study/sampling.tcl`), not part of `make check` |
 
 The test command is `make check`.
