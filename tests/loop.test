@@ -272,6 +272,35 @@ test deck-1 {a frame pair with its own vrefp and window, the corner and the cell
         [llength [lsearch -all $deck {let frames = 2}]] [llength [lsearch -all $deck {let frames = 14}]]
 } -result {{* sar back end conversion, carry-code frames after far-end frames} {{* corner} {.temp 125}} {{.include cdac.spice} {.include comparator.spice} {.include sar_backend.spice}} 1 1 1 0}
 
+# a frame pair through ngspice, on the ideal block of the conversion tests
+proc noted {folder status message seconds} {
+    set ::ran [list $folder $status $message]
+}
+
+test run-1 {a frame pair on the ideal block: codes right, the frame table read back, the gain left at 1000 %} -constraints ngspice -body {
+    set folder [makeDirectory pair]
+    set limits [loop::read_limits [file join $root signoff sar_backend.limits.toml]]
+    set bench [bench::read_text [file join $root benches conversion.sp] bench]
+    set header [loop::header [dict get $limits corners tt] tt [bench::pdk_root]]
+    bench::write_text [file join $folder deck.sp] [loop::deck $bench $header {63 16} "" ""]\n
+    set block [bench::read_text [file join $here cases conversion ideal_block.spice] block]
+    bench::write_text [file join $folder sar_backend.spice] [regsub {\mcp=0\M} $block {cp=21.87f}]
+    foreach cell {cdac comparator} {
+        bench::write_text [file join $folder $cell.spice] "* the ideal block holds no $cell\n"
+    }
+    bench::write_text [file join $folder .spiceinit] [join $bench::init \n]\n
+    bench::write_text [file join $folder loop.run] \
+        [list corner tt form c codes {63 16} res nominal cap nominal vrefp "" window "" misses_apply 1]\n
+    loop::launch [list $folder] 1 noted
+    set loop::names [bench::figures $bench]
+    set loop::specs [dict get $limits specs]
+    set result [loop::evaluate $folder {*}[lrange $::ran 1 2] 1]
+    set frames [dict get [loop::read_table [bench::read_text [file join $folder run.log] log] {63 16} $loop::names] frames]
+    set residues [dict get [lindex $frames 1] residues]
+    list [lmap frame $frames {dict get $frame code}] [dict get $result failures] [lindex [dict get $result summary] end-1] \
+        [lmap value $residues {expr {$value > 0}}] [expr {abs([lindex $residues 0] + 15.5 * 18.75) < 1.0}]
+} -result {{63 16} {} - {0 1 0 0 0 0} 1}
+
 test netlist-1 {a missing or garbled cdac netlist, a comparator netlist without its subckt} -constraints ngspice -body {
     set garbled [makeFile ".subckt cdac a b\nRw0 a a__1\n.ends" cdac.spice]
     set comparator [makeFile ".subckt comparator inp inn clkc outp outn ibias vdd vss\n.ends" comparator.spice]
