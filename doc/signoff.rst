@@ -167,51 +167,56 @@ CDAC's landing (39 min 15 s) and single runs of the new benches on one core.
      - Measured
    * - ``make``: sizing, its netlist check and the layouts
      - 5
-     - 4.2
-   * - project tests (``tests/all.tcl``), of which the SAR model and the
-       back-end benches on ideal blocks
+     - 5.2
+   * - project tests (``tests/all.tcl``), of which the SAR model, the
+       back-end benches on ideal blocks and the loop's tests
      - 10, of which 2
-     - 4.6, of which 1.7
+     - 4.9, of which 1.9
    * - ``sizing/compare.tcl``, layout check, capacitance and top-plate
        comparisons
      - 3
-     - 4.9
+     - 5.0
    * - ``signoff run``: lock, DRC, LVS and extraction
      - 3
-     - 0.7
+     - 1.0
    * - ``signoff run``: offset rows, 80 samples at ss
      - 8
-     - 8.2
+     - 6.1
    * - ``signoff run``: decision and linearity rows
      - 1
-     - 0.3
+     - 0.1
    * - ``signoff run``: conversion bench, tt, ss and ff
      - 6
-     - 4.3
+     - 2.5
    * - ``signoff run``: kickback bench, tt, ss and ff
      - 1
-     - 0.5
+     - 0.3
    * - ``signoff run``: faults, of which ``half_input_w`` with 40 offset
        samples
      - 8
-     - 9.1
+     - 6.2
    * - total
      - 45
-     - 36.8
+     - 31.3
 
-The measured column is from ``.ci/run`` on a fresh clone of commit ec1c7ce
+The measured column is from ``.ci/run`` on a fresh clone of commit 76f29db
 with an empty HOME and CI=true, under ``taskset -c 0,1``, which took
-36 min 49 s. Each line's time comes from the time stamps of the run's output.
-A second run on commit 5f75637 took 43 min 39 s with the same figures, every
-part 15 % to 30 % slower, while no other job of the project ran.
-The rows of ``signoff run`` share their 13.3 minutes by the time their ngspice
-runs took (1,031 s for the 80 offset samples, 541 s for the three conversion
-runs, 55 s for the six kickback transients). The comparisons run over their
-budget because ``sizing/top_plate.tcl`` alone takes 2.6 minutes.
+31 min 18 s while nothing else ran on the machine. Each line's time comes from
+the time stamps of the run's output. The rows of ``signoff run`` share their
+8.9 minutes by the time their ngspice runs took (797 s for the 80 offset
+samples, 329 s for the three conversion runs, 40 s for the kickback
+transients). The comparisons run over their budget because
+``sizing/top_plate.tcl`` alone takes 2.6 minutes.
+
+The machine's speed varies with its load. The same CI took 36 min 49 s on
+ec1c7ce and 43 min 39 s on 5f75637 with no other job of the project running,
+and 43 min 36 s on 7a59342 while six ``make loop`` runs shared the other six
+cores, with the same figures each time. ``make loop`` itself is not part of
+CI.
 
 For this budget the offset bench ramps over ±0.5 mV around the bisection
 result instead of ±1 mV. On 40 samples at 1.62 V and at 1.5 V it gave the
 same offsets as before at about 60 % of the time a sample (15.6 s against
 25.4 s on average, on a shared machine), and in the run above a sample took
-12.9 s. Its clock period stays at 4 ns (see the comparator chapter). The conversion bench runs the block's schematic with a largest time step
+10.0 s. Its clock period stays at 4 ns (see the comparator chapter). The conversion bench runs the block's schematic with a largest time step
 of 20 ps, about three minutes a corner on one core.
