@@ -450,21 +450,30 @@ proc loop::read_table {text codes names} {
 proc loop::judge {corner codes table specs} {
     set failures {}
     set figures [dict get $table figures]
-    foreach {figure row} {carry_errors carry_codes conv_ns conversion_time gain_error_pct gain_error} {
+    foreach figure {carry_errors conv_ns gain_error_pct} {
         if {![dict exists $specs conversion.$figure]} {
             fail "the limits have no row on conversion.$figure"
         }
     }
+
+    # wrong carry frames from the frame lines, which must agree with the
+    # bench's own count
+    set wrong {}
+    set index 0
+    foreach code $codes frame [dict get $table frames] {
+        if {$code in $loop::carry_codes && [dict get $frame code] != $code} {
+            set before [expr {$index == 0 ? "start" : [label [lindex $codes $index-1]]}]
+            lappend wrong "code $code after $before" "frame $index converts code $code to [dict get $frame code]"
+        }
+        incr index
+    }
+    set counted [dict get $figures carry_errors]
+    if {$counted != [llength $wrong] / 2} {
+        fail "the bench counts $counted carry errors and its frame lines [expr {[llength $wrong] / 2}]"
+    }
     set carry [dict get $specs conversion.carry_errors]
     if {![dict exists $carry corners] || $corner in [dict get $carry corners]} {
-        set index 0
-        foreach code $codes frame [dict get $table frames] {
-            if {$code in $loop::carry_codes && [dict get $frame code] != $code} {
-                set before [expr {$index == 0 ? "start" : [label [lindex $codes $index-1]]}]
-                lappend failures "code $code after $before" "frame $index converts code $code to [dict get $frame code]"
-            }
-            incr index
-        }
+        lappend failures {*}$wrong
     }
     foreach figure {conv_ns gain_error_pct} {
         if {$figure eq "gain_error_pct" && [lindex [gain_frames $codes] 0] < 0} continue

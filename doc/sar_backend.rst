@@ -441,11 +441,11 @@ code 16 frame after a code 63 frame at ss with the cdac's resistance:
 ``tests/loop.test`` covers the merge of resistors on a small netlist against a
 hand count, the frame blocks against the committed bench, the corner headers
 against signoff's decks, the reading of the locked limits and of a written
-run's frame table, the judgement just past each limit, the listed misses, and
-missing or garbled netlists, limits and output. One test runs a frame pair (63
-then 16) through ngspice on the ideal block of the conversion tests and reads
-its table back. No test runs the extracted cells, which take 5 to 35 minutes a
-run.
+run's frame table, the judgement just past each limit, the bench's carry count
+against its frame lines, the listed misses, and missing or garbled netlists,
+limits and output. One test runs a frame pair (63 then 16) through ngspice on
+the ideal block of the conversion tests and reads its table back. No test runs
+the extracted cells, which take 5 to 35 minutes a run.
 
 Figures on the extracted cells
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -209,6 +209,13 @@ set specs [dict get [loop::read_limits [file join $root signoff sar_backend.limi
 
 proc judged {corner codes converted figures} {
     set frames [lmap code $converted {dict create code $code}]
+    if {![dict exists $figures carry_errors]} {
+        set wrong 0
+        foreach code $codes got $converted {
+            incr wrong [expr {$code in $loop::carry_codes && $got != $code}]
+        }
+        dict set figures carry_errors $wrong
+    }
     loop::judge $corner $codes [dict create frames $frames figures $figures] $::specs
 }
 
@@ -229,6 +236,12 @@ test judge-3 {gain error just past either limit, and not judged without gain fra
         [judged tt {63 0 0} {63 0 0} {conv_ns 11 gain_error_pct 1.999}] \
         [judged tt {63 16} {63 16} {conv_ns 11 gain_error_pct 1000}]
 } -result {{gain_error_pct {gain_error_pct 2.001 is above 2.0}} {gain_error_pct {gain_error_pct -2.001 is below -2.0}} {} {}}
+
+test judge-4 {the bench's carry count against its frame lines, either way round} -body {
+    list [failure {judged ss {63 16} {63 16} {carry_errors 1.0 conv_ns 11 gain_error_pct 0}}] \
+        [failure {judged ff {63 16} {63 17} {carry_errors 0.0 conv_ns 11 gain_error_pct 0}}] \
+        [judged tt {63 16} {63 16} {carry_errors 0.0 conv_ns 11 gain_error_pct 0}]
+} -result {{the bench counts 1.0 carry errors and its frame lines 0} {the bench counts 0.0 carry errors and its frame lines 1} {}}
 
 test sorted-1 {a listed miss is printed, an unlisted failure counts} -body {
     lassign [loop::sorted "ss rc" {{code 16 after 63} wrong conv_ns slow} {{ss rc code 16 after 63} "the wiring"}] counted listed seen
