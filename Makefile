@@ -4,7 +4,7 @@ export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS = guard_ring pair_cc cap_array mirror_p comparator cdac
 NETLISTS = $(wildcard netlist/*.spice)
-SIZING = $(filter-out sizing/compare.tcl sizing/top_plate.tcl,$(wildcard sizing/*.tcl)) $(wildcard sizing/benches/comparator_*.sp) benches/decision.sp benches/conversion.sp benches/kickback.sp
+SIZING = $(filter-out sizing/compare.tcl sizing/top_plate.tcl sizing/wiring.tcl,$(wildcard sizing/*.tcl)) $(wildcard sizing/benches/comparator_*.sp) benches/decision.sp benches/conversion.sp benches/kickback.sp
 
 all: build/sizes.tcl $(CELLS:%=build/gds/%.gds)
 
@@ -53,6 +53,12 @@ top-plate: all
 	signoff extract signoff/sar_backend.toml cdac comparator
 	tclsh sizing/top_plate.tcl
 
+# the sizing's junctions and wiring of the comparator against its
+# extraction, and its decision time at ss against the extracted cell's
+wiring: all
+	signoff extract signoff/sar_backend.toml comparator
+	tclsh sizing/wiring.tcl
+
 # the conversion bench on the extracted cdac and comparator, in three forms
 # of the cdac at every corner; nine runs of 5 to 35 minutes, so outside CI.
 # Options go in LOOP, for example LOOP="-corner ss -form rc -frames '63 16'"
@@ -78,9 +84,10 @@ check: all
 	tclsh benches/capacitance.tcl -hand build/sizes.tcl build/extracted/cap_array.spice
 	signoff extract signoff/sar_backend.toml cdac comparator
 	tclsh sizing/top_plate.tcl
+	tclsh sizing/wiring.tcl
 	signoff run signoff/sar_backend.toml
 
 clean:
 	rm -rf build
 
-.PHONY: all sizes candidates test compare study check check-layout capacitance top-plate loop clean
+.PHONY: all sizes candidates test compare study check check-layout capacitance top-plate wiring loop clean

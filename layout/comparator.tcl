@@ -29,6 +29,8 @@ namespace eval comparator {
 
     # the latch block packs its islands closer
     variable latch_column 290
+    # centre distance of two via1 that do not meet
+    variable via_reach 430
     variable latch_space 270
     variable pad_clearance 400
     variable track_width 260
@@ -40,9 +42,10 @@ namespace eval comparator {
     variable tap_step 2500
 
     # poly contact to diffusion, 0.19 um, and a grid step; the bars over the
-    # pfets keep their contacts 0.235 um away
+    # pfets keep their contacts 0.445 um away, and the poly spacing from the
+    # ends of the cross pair's dummy fingers
     variable contact_space 195
-    variable bar_gap 160
+    variable bar_gap 370
 
     # A side nets and their B side partners
     variable partners {xa xb la lb da db ba bb outp outn}
@@ -52,7 +55,7 @@ namespace eval comparator {
 proc comparator::read_sizes {} {
     variable short_length
     set names {tail.wf tail.l tail.fingers bias.fingers load.wf load.l load.fingers
-        equal.w equal.l clock.wp clock.wn delay.wp delay.wn delay.l nor.wp nor.wn
+        equal.wf equal.l equal.fingers clock.wp clock.wn delay.wp delay.wn delay.l nor.wp nor.wn
         ltail.wf ltail.l ltail.fingers latch.wf latch.l latch.fingers
         cross.w cross.l regen.w regen.l reset.w buffer.wp buffer.wn drive.wp drive.wn}
     set sizes [dict create]
@@ -271,6 +274,19 @@ proc comparator::tracks {row risers single} {
             set right [expr {$hi + $line_end}]
             set other [partner $net]
             set level [expr {[dict exists $placed $other] ? [dict get $placed $other] : 0}]
+
+            # Partners whose lines overlap, as on the interleaved equaliser,
+            # cannot share a level and take the next free ones.
+            set shared [dict exists $placed $other]
+            if {$shared && $other ne $net} {
+                foreach taken [lindex $levels $level] {
+                    lassign $taken a b taken_net
+                    if {$taken_net eq $other && $left < $b && $a < $right} {
+                        set shared 0
+                        set level 0
+                    }
+                }
+            }
             while {$level < [llength $levels]} {
                 set free 1
                 foreach taken [lindex $levels $level] {
@@ -282,7 +298,7 @@ proc comparator::tracks {row risers single} {
                     }
                 }
                 if {$free} break
-                if {[dict exists $placed $other]} {
+                if {$shared} {
                     error "row [dict get $row name]: the $side line of $net cannot take the level of $other"
                 }
                 incr level
@@ -364,7 +380,17 @@ proc comparator::rows {sizes} {
     set half [expr {${load.fingers} / 2}]
     set loads [concat [lrepeat $half da] [lrepeat $half db]]
     set load [centred [unit_island nfet ${load.wf} ${load.l} vdd vdd vss [lrepeat [llength $loads] vdd] $loads]]
-    set equal [centred [island nfet ${equal.w} ${equal.l} {da db} {eq}]]
+    # The equaliser's fingers alternate da and db from a da column at the
+    # left end to a db column at the right end, so an odd count gives both
+    # nets the same diffusion and a mirror image with da and db swapped.
+    if {${equal.fingers} % 2 != 1} {
+        error "sizes(equal.fingers) is ${equal.fingers}, the equaliser row needs an odd count"
+    }
+    set columns {}
+    for {set column 0} {$column <= ${equal.fingers}} {incr column} {
+        lappend columns [lindex {da db} [expr {$column % 2}]]
+    }
+    set equal [centred [island nfet ${equal.wf} ${equal.l} $columns [lrepeat ${equal.fingers} eq]]]
 
     set logic_p [list \
         [island pfet ${delay.wp} ${delay.l} {d1 vdd d2} {clkc d1}] \
@@ -528,11 +554,13 @@ proc comparator::landing {net x y} {
 # bottom of the input row at y = 0, for the A side where x < 0. The input row
 # runs across the axis; above it the upper row holds the pfets of the cross
 # pair, the tail and the buffers, and the lower row the nfets, on the same
-# gate fingers where the nets allow. The cross pair's outer column lies over
-# the inner xa column of the input row, and the tail and the reset switches
-# over the next lt column.
+# gate fingers where the nets allow. The cross pairs and their dummies span
+# the axis, and the tail and the reset switches lie beyond them; each
+# upper-row column reaches its track with its own via unless it lies over an
+# input column of its net.
 proc comparator::latch_frame {sizes} {
     variable latch_column
+    variable via_reach
     variable latch_space
     variable short_length
     variable track_pitch
@@ -564,9 +592,31 @@ proc comparator::latch_frame {sizes} {
         lappend gates [expr {-($index + 1) * $input + $latch_column / 2 + [dict get $sizes latch.l] / 10 * 5}]
     }
 
-    set outer [expr {-$input}]
-    set cross_x [list [expr {$outer + 2 * $cross}] [expr {$outer + $cross}] $outer]
-    set middle [expr {-2 * $input}]
+    # The cross pairs of both sides lie on one diffusion across the axis,
+    # inner xa, la and outer xa from the axis out, between off dummies whose
+    # supply columns are the axis and a fourth column outside.
+    set cross_x [list [expr {-$cross}] [expr {-2 * $cross}] [expr {-3 * $cross}]]
+    set dummy_x [list 0 [expr {-4 * $cross}]]
+    if {$input < $cross || $input > 3 * $cross} {
+        error "the latch input pitch of $input nm puts no xa column under the cross pair"
+    }
+
+    # The tail's lt column takes its own via onto the lt track, or the input
+    # row's where the two meet; it moves out of a via's reach of an lt column.
+    set middle [expr {[lindex $dummy_x 1] - $step - $short}]
+    set lt_columns [lmap column $columns {
+        expr {[lindex $column 0] eq "lt" && [lindex $column 1] < 0 ? [lindex $column 1] : [continue]}
+    }]
+    for {set pass 0} {$pass < [llength $lt_columns] + 1} {incr pass} {
+        set moved 0
+        foreach x $lt_columns {
+            if {$x != $middle && abs($x - $middle) < $via_reach} {
+                set middle [expr {$x < $middle ? $x : $x - $via_reach}]
+                set moved 1
+            }
+        }
+        if {!$moved} break
+    }
     set tail_x [list [expr {$middle + $short}] $middle [expr {$middle - $short}]]
     set source [expr {$middle - $short - $step}]
     set buffer_x [list $source [expr {$source - $short}]]
@@ -574,9 +624,6 @@ proc comparator::latch_frame {sizes} {
     set drive_x [list $source [expr {$source - $short}]]
     set source [expr {$source - $short - $step}]
     set clock_x [list $source [expr {$source - $short}]]
-    if {[lindex $cross_x 0] + $step / 2 > 0 || $input - $short - $step < $latch_column} {
-        error "the latch input pitch of $input nm leaves no room for the cross pair and the tail"
-    }
 
     set widths [dict create input [dict get $sizes latch.wf] cross [expr {[dict get $sizes cross.w] / 2}] \
         regen [expr {[dict get $sizes regen.w] / 2}] tail [expr {[dict get $sizes ltail.wf] / 2}] \
@@ -608,10 +655,11 @@ proc comparator::latch_frame {sizes} {
     set la_outer [expr {$lower_top + $track_clearance}]
     set da [expr {-$pad_gap - $pad / 2}]
     set strip_top [expr {$da - $pad / 2 - $pad_gap}]
-    set edge [expr {($fingers + 1) * $input + $latch_column / 2}]
+    set input_edge [expr {($fingers + 1) * $input + $latch_column / 2}]
+    set edge [expr {max($input_edge, $latch_column / 2 - [lindex $clock_x 1])}]
 
     return [dict create columns $columns gates $gates \
-        cross_x $cross_x tail_x $tail_x buffer_x $buffer_x drive_x $drive_x clock_x $clock_x widths $widths \
+        cross_x $cross_x dummy_x $dummy_x tail_x $tail_x buffer_x $buffer_x drive_x $drive_x clock_x $clock_x widths $widths \
         input_length [dict get $sizes latch.l] cross_length [dict get $sizes cross.l] \
         lt $lt xa $xa vdd $vdd upper_top $upper_top bar $bar clkb_low [expr {$bar - $track_pitch}] \
         lb_cross $bar la_cross $la_cross clkb_high [expr {$la_cross + $track_pitch}] \
@@ -619,7 +667,7 @@ proc comparator::latch_frame {sizes} {
         lower_bottom $lower_bottom lower_top $lower_top la_outer $la_outer clkc [expr {$la_outer + $track_pitch}] \
         top [expr {max($lower_top + $endcap + $ring_gap, $la_outer + $track_pitch + $track_clearance)}] \
         da $da strip_top $strip_top strip_bottom [expr {$strip_top - $ring_width}] \
-        edge $edge well [expr {$edge + $well_enclosure}]]
+        input_edge $input_edge edge $edge well [expr {$edge + $well_enclosure}]]
 }
 
 # The A side shapes of the latch block, which the B side mirrors. The lines
@@ -642,7 +690,7 @@ proc comparator::latch_side {frame da_x clkc_x supply_x} {
 
     # input row, gates on the da bar below it
     set input_top [dict get $widths input]
-    lappend side [shape "" pdiff -$edge 0 $edge $input_top]
+    lappend side [shape "" pdiff -$input_edge 0 $input_edge $input_top]
     foreach column $columns {
         lassign $column net x
         set exits [dict get [dict create lt [list top [expr {$lt + 160}]] xa [list top [expr {$xa + 160}]] vdd {}] $net]
@@ -670,7 +718,8 @@ proc comparator::latch_side {frame da_x clkc_x supply_x} {
     set left [expr {$x - $input_length / 10 * 5}]
     lappend side [shape vdd poly $left [expr {$da - $pad / 2}] [expr {$left + $input_length}] [expr {-$pad_gap}]] \
         {*}[gate_contact vdd $x $da 0] \
-        [shape vdd locali [expr {$x - $half_contact}] $strip_bottom [expr {$x + $half_contact}] $da]
+        [shape vdd locali [expr {$x - $half_contact}] $strip_bottom [expr {$x + $half_contact}] $da] \
+        [shape vdd locali [expr {$vdd_column - $half_contact}] [expr {$da - 105}] $x [expr {$da + 105}]]
 
     # tracks under the upper row
     set lt_xs {}
@@ -683,37 +732,62 @@ proc comparator::latch_side {frame da_x clkc_x supply_x} {
             lappend xa_xs $x
         }
     }
-    lappend side [track lt [lindex $lt_xs end] [expr {-[lindex $lt_xs end]}] $lt] \
+    set lt_reach [expr {min([lindex $lt_xs end], [lindex $tail_x 1])}]
+    lappend side [track lt $lt_reach [expr {-$lt_reach}] $lt] \
         [track xa [tcl::mathfunc::min {*}$xa_xs] [tcl::mathfunc::max {*}$xa_xs] $xa] \
         [track vdd -$supply_x $supply_x $vdd] {*}[landing vdd -$supply_x $vdd]
-    foreach x $lt_xs {
+    foreach x [lsort -unique -integer [concat $lt_xs [lindex $tail_x 1]]] {
         lappend side [via lt via1 $x $lt]
     }
     foreach x $xa_xs {
         lappend side [via xa via1 $x $xa]
     }
-    foreach x [list [lindex $tail_x 0] [lindex $tail_x 2] [lindex $buffer_x 0] [lindex $drive_x 0] [lindex $clock_x 0]] {
+    foreach x [concat $dummy_x [list [lindex $tail_x 0] [lindex $tail_x 2] [lindex $buffer_x 0] [lindex $drive_x 0] \
+            [lindex $clock_x 0]]] {
         lappend side [via vdd via1 $x $vdd]
     }
 
-    # cross pair over the regeneration pair, on the same lb fingers
+    # Cross pair over the regeneration pair, on the same lb fingers, between
+    # off dummies whose gates are tied to the supply column beside them by a
+    # poly contact under that column's strap: vdd under the pfets, vss over
+    # the nfets. The xa columns join along the bottom, and xa goes down to its
+    # track over the input row's first xa column.
     set ring [expr {$top + $ring_width / 2}]
     lassign $cross_x inner drain outer
+    lassign $dummy_x axis far
+    set down [lindex $columns 1 1]
     set bottom [expr {$upper_top - [dict get $widths cross]}]
     set lower_cross [expr {$lower_bottom + [dict get $widths regen]}]
-    lappend side [shape "" pdiff [expr {$outer - $half_column}] $bottom [expr {$inner + $half_column}] $upper_top] \
+    lappend side [shape "" pdiff [expr {$far - $half_column}] $bottom [expr {$axis + $half_column}] $upper_top] \
+        {*}[contact_column vdd p $axis $bottom $upper_top [list bottom [expr {$vdd - 160}]]] \
         {*}[contact_column xa p $inner $bottom $upper_top [list bottom $bottom]] \
         {*}[contact_column la p $drain $bottom $upper_top [list top $lower_bottom]] \
-        {*}[contact_column xa p $outer $bottom $upper_top [list bottom [expr {$xa - 160}] top [expr {$xa_jog + 130}]]] \
-        [shape xa metal1 [expr {$outer - 130}] [expr {$bottom + 40}] [expr {$inner + 130}] [expr {$bottom + 330}]] \
-        [shape "" ndiff [expr {$outer - $half_column}] $lower_bottom [expr {$inner + $half_column}] $lower_cross] \
+        {*}[contact_column xa p $outer $bottom $upper_top [list bottom $bottom top [expr {$xa_jog + 130}]]] \
+        {*}[contact_column vdd p $far $bottom $upper_top [list bottom [expr {$vdd - 160}]]] \
+        [shape xa metal1 [expr {$outer - 130}] $bottom [expr {$inner + 130}] [expr {$bottom + 330}]] \
+        [shape xa metal1 [expr {$down - 130}] [expr {$xa - 160}] [expr {$down + 130}] [expr {$bottom + 330}]] \
+        [shape "" ndiff [expr {$far - $half_column}] $lower_bottom [expr {$axis + $half_column}] $lower_cross] \
+        {*}[contact_column vss n $axis $lower_bottom $lower_cross [list top $ring]] \
         {*}[contact_column vss n $inner $lower_bottom $lower_cross [list top $ring]] \
         {*}[contact_column la n $drain $lower_bottom $lower_cross [list bottom $lower_bottom top [expr {$la_outer + 160}]]] \
-        {*}[contact_column vss n $outer $lower_bottom $lower_cross [list top $ring]]
+        {*}[contact_column vss n $outer $lower_bottom $lower_cross [list top $ring]] \
+        {*}[contact_column vss n $far $lower_bottom $lower_cross [list top $ring]]
     foreach x [list $outer $drain] {
         set left [expr {$x + $half_column}]
         lappend side [shape lb poly $left [expr {$bottom - $endcap}] [expr {$left + $cross_length}] \
             [expr {$lower_cross + $endcap}]]
+    }
+    # a poly contact keeps 0.235 um from p diffusion (licon.9 with psdm.5a)
+    set p_pad [expr {$bottom - 240 - $contact / 2}]
+    set n_pad [expr {$lower_cross + $endcap + $pad / 2}]
+    foreach x [list $inner $far] tie [list $axis $far] {
+        set left [expr {$x + $half_column}]
+        lappend side [shape vdd poly $left [expr {$p_pad - $pad / 2}] [expr {$left + $cross_length}] \
+                [expr {$upper_top + $endcap}]] \
+            {*}[gate_contact vdd $tie $p_pad] \
+            [shape vss poly $left [expr {$lower_bottom - $endcap}] [expr {$left + $cross_length}] \
+                [expr {$n_pad + $pad / 2}]] \
+            {*}[gate_contact vss $tie $n_pad]
     }
     lappend side [shape lb poly [expr {$outer + $half_column}] [expr {$bar - $pad / 2}] \
             [expr {$inner + $pad / 2}] [expr {$bar + $pad / 2}]] \
@@ -1293,6 +1367,7 @@ proc comparator::shifted {rect y} {
 
 proc comparator::plan {} {
     variable ring_width
+    variable latch_column
     set geometry [geometry]
     set dummies {}
     dict for {name row} [dict get $geometry rows] {
@@ -1328,6 +1403,25 @@ proc comparator::plan {} {
     foreach rect [list [list $left $bottom $right $top] [list [expr {-$right}] $bottom [expr {-$left}] $top]] \
             side {left right} {
         lappend dummies [dict create layer pmoslvt rect $rect where "latch row $side end"]
+    }
+
+    # the cross pairs' dummies, on the pfets and on the nfets
+    set y [dict get $geometry latch y]
+    set length [dict get $frame cross_length]
+    set upper_top [dict get $frame upper_top]
+    set lower_bottom [dict get $frame lower_bottom]
+    set half [expr {$latch_column / 2}]
+    foreach x [list [lindex [dict get $frame cross_x] 0] [lindex [dict get $frame dummy_x] 1]] place {inner end} {
+        set left [expr {$x + $half}]
+        set right [expr {$left + $length}]
+        foreach {layer low high row} [list \
+                pmos [expr {$upper_top - [dict get $frame widths cross]}] $upper_top "cross pfets" \
+                nmos $lower_bottom [expr {$lower_bottom + [dict get $frame widths regen]}] "cross nfets"] {
+            foreach rect [list [list $left [expr {$y + $low}] $right [expr {$y + $high}]] \
+                    [list [expr {-$right}] [expr {$y + $low}] [expr {-$left}] [expr {$y + $high}]]] side {left right} {
+                lappend dummies [dict create layer $layer rect $rect where "latch $row $side $place"]
+            }
+        }
     }
 
     set rings {}

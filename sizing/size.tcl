@@ -5,6 +5,7 @@ source [file join [file dirname [info script]] kit.tcl]
 source [file join [file dirname [info script]] device.tcl]
 source [file join [file dirname [info script]] pair.tcl]
 source [file join [file dirname [info script]] comparator.tcl]
+source [file join [file dirname [info script]] parasitic.tcl]
 source [file join [file dirname [info script]] cdac.tcl]
 source [file join [file dirname [info script]] mirror.tcl]
 

@@ -74,6 +74,17 @@ proc near {value expected tolerance} {
     return near
 }
 
+# the real comparator with its inp input stepped by 1 mV during the first
+# decision of threshold_shift.sp, 2.9 ns before the later reading
+proc stepped {} {
+    if {![regsub -line {^xpair da db inp inn } $::real "vstep stepped inp pwl(0 0 7n 0 7.1n 1m)\nxpair da db stepped inn " text]} {
+        error "netlist/comparator.spice holds no xpair on inp"
+    }
+    set path [file join $::scratch stepped.spice]
+    bench::write_text $path $text
+    return $path
+}
+
 set cells [list -netlist [file join $root netlist pair_cc.spice] -netlist [file join $root netlist mirror_p.spice]]
 set core [renamed comparator_core]
 set offset [file join $root benches offset.sp]
@@ -92,6 +103,10 @@ if {[testConstraint ngspice]} {
     start broken [case broken.sp]
     start seeded -seed 5 [case mismatch.sp]
     start nominal [case mismatch.sp]
+    set shift [file join $root benches threshold_shift.sp]
+    start shift_base -corner ss -netlist [file join $root netlist comparator.spice] {*}$cells $shift
+    start shift_stepped -corner ss -netlist [stepped] {*}$cells $shift
+    start shift_wrapped -corner ss -netlist [case through.spice] -netlist $core {*}$cells $shift
 }
 
 # the real comparator with its own offset planted back out, for decision.sp
@@ -280,5 +295,23 @@ test decision-2 {outputs that never rise give the failing value} -constraints ng
 test decision-3 {the wrong output rising gives the failing value} -constraints ngspice -body {
     shown decision_swapped {tdec_outp_ns tdec_outn_ns tdec_ns}
 } -result {99 99 99}
+
+# threshold after an equaliser pulse
+
+test shift-1 {the gain from the first readings is the sizing's preamplifier gain at ss} -constraints ngspice -body {
+    source [file join $root build sizing comparator.tcl]
+    near [figure shift_base gain] [expr {-[dict get $figures op ss gain]}] 0.05
+} -result near
+
+test shift-2 {1 mV added to inp after the first reading reads back as a shift of -1 mV on both polarities} -constraints ngspice -body {
+    lmap name {shift_p_mv shift_n_mv} {
+        near [expr {[figure shift_stepped $name] - [figure shift_base $name]}] -1.0 0.03
+    }
+} -result {near near}
+
+test shift-3 {a comparator without da and db at its top level fails} -constraints ngspice -body {
+    lassign [finish shift_wrapped] status output
+    list $status [string match "*no such vector*" $output]
+} -result {1 1}
 
 cleanupTests

@@ -133,7 +133,7 @@ test comparator-25 {hand value just past 15 %, either side} {
 
 # netlist rules
 
-set sizes [dict create latch.model pfet_01v8_lvt tail.wf 4 tail.l 1 load.wf 1.25 load.l 2 equal.w 8 equal.l 0.15 \
+set sizes [dict create latch.model pfet_01v8_lvt tail.wf 4 tail.l 1 load.wf 1.25 load.l 2 equal.wf 1.6 equal.l 0.15 \
     clock.wp 2 clock.wn 1 delay.wp 1 delay.wn 0.5 delay.l 0.25 nor.wp 6 nor.wn 1 ltail.wf 4 ltail.l 0.15 \
     latch.wf 4 latch.l 1 cross.w 6 cross.l 0.15 regen.w 2 regen.l 0.15 reset.w 1 \
     buffer.wp 2 buffer.wn 0.42 drive.wp 2 drive.wn 1]
@@ -152,6 +152,37 @@ test comparator-28 {every device of the netlist falls under one rule} {
     set text [read_text [file join $root netlist comparator.spice] netlist]
     size::check_sized $text [size::comparator_rules $sizes] comparator.spice
 } {}
+
+test comparator-35 {cross-pair dummies take half the cross width, equaliser fingers their own} {
+    lindex [size::rewrite_netlist "xcrossdb2 xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\nxregenda1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=3 l=1\nxequal4 db eq da vss sky130_fd_pr__nfet_01v8 w=8 l=1" \
+        [size::comparator_rules $sizes]] 0
+} "xcrossdb2 xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15\nxregenda1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nxequal4 db eq da vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15"
+
+# listed misses of the candidate search
+
+test comparator-36 {a listed check's failure is kept apart and does not stop the candidate} {
+    set size::comparator_misses {recovery "reason"}
+    set result [dict create failures {}]
+    set passed [size::run_checks result {{recovery {error "late"}} {kickback {expr 1}}}]
+    list $passed [dict get $result failures] [dict get $result listed] [dict get $result checked]
+} {1 {} {recovery late} {kickback 1}}
+
+test comparator-37 {an unlisted check's failure stops the candidate} {
+    set size::comparator_misses {recovery "reason"}
+    set result [dict create failures {}]
+    set passed [size::run_checks result {{kickback {error "high"}} {recovery {expr 1}}}]
+    list $passed [dict get $result failures]
+} {0 {kickback high}}
+
+test comparator-38 {a listed check that passes on the chosen candidate fails} {
+    set size::comparator_misses {recovery "reason"}
+    sizing_error {size::check_listed {name fast checked {recovery 1} listed {}}}
+} {comparator check recovery is listed as a miss but passes on fast; take it off the list}
+
+test comparator-39 {a listed check that fails on the chosen candidate is accepted} {
+    set size::comparator_misses {recovery "reason"}
+    sizing_error {size::check_listed {name fast checked {kickback 1} listed {recovery late}}}
+} {no error}
 
 test comparator-29 {a device under no rule fails} {
     sizing_error {size::check_sized "xspare a b c d sky130_fd_pr__nfet_01v8 w=1 l=1" [size::comparator_rules $sizes] test.spice}

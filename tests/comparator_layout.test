@@ -96,19 +96,28 @@ test symmetry-1 {each island of a symmetric row mirrors onto its partner or onto
     set odd
 } {}
 
-test symmetry-2 {each line of a symmetric row has a mirror image on the partner net} {
+# Partners whose lines overlap, as on the interleaved equaliser, take
+# adjacent levels; every other pair shares its level.
+proc mirror_lines {} {
     set odd {}
-    foreach name $symmetric_rows {
-        set tracks [dict get $geometry rows $name tracks]
+    set stacked {}
+    foreach name $::symmetric_rows {
+        set tracks [dict get $::geometry rows $name tracks]
         foreach track $tracks {
             set found 0
             foreach other $tracks {
                 if {[dict get $other net] eq [comparator::partner [dict get $track net]]
                         && [dict get $other side] eq [dict get $track side]
-                        && [dict get $other level] == [dict get $track level]
                         && [dict get $other lo] == -[dict get $track hi]
                         && [dict get $other hi] == -[dict get $track lo]} {
-                    set found 1
+                    set levels [expr {abs([dict get $other level] - [dict get $track level])}]
+                    set overlap [expr {[dict get $other lo] < [dict get $track hi] && [dict get $track lo] < [dict get $other hi]}]
+                    if {$levels == 0 || ($levels == 1 && $overlap && [dict get $other net] ne [dict get $track net])} {
+                        set found 1
+                    }
+                    if {$levels == 1 && $found} {
+                        lappend stacked "$name [dict get $track net]"
+                    }
                 }
             }
             if {!$found} {
@@ -116,8 +125,16 @@ test symmetry-2 {each line of a symmetric row has a mirror image on the partner 
             }
         }
     }
-    set odd
+    return [list $odd [lsort $stacked]]
+}
+
+test symmetry-2 {each line of a symmetric row has a mirror image on the partner net} {
+    lindex [mirror_lines] 0
 } {}
+
+test symmetry-4 {only the equaliser's da and db lines take adjacent levels} {
+    lindex [mirror_lines] 1
+} {{switch da} {switch db}}
 
 test symmetry-3 {the risers of a pair lie at mirrored x} {
     set xs [dict create]
@@ -240,7 +257,7 @@ test risers-1 {a riser over another net's riser is refused} -body {
 
 test built-1 {the built comparator passes} {
     check [file join $root build gds comparator.gds]
-} {pass {comparator: 12 dummies and 5 rings as planned} {check-layout: 1 of 1 cells pass}}
+} {pass {comparator: 20 dummies and 5 rings as planned} {check-layout: 1 of 1 cells pass}}
 
 test built-2 {latch dummy removed} {
     check [damaged latch_dummy [list [dict get [planned "latch row left end"] rect] pmoslvt,poly]]

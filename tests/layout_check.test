@@ -147,7 +147,7 @@ test read-5 {scaled to nm} {
 
 test built-1 {every clean cell passes} -constraints mirror -body {
     check ""
-} -result {pass {guard_ring: 0 dummies and 1 rings as planned} {pair_cc: 4 dummies and 1 rings as planned} {cap_array: 36 dummies and 0 rings as planned} {mirror_p: 2 dummies and 1 rings as planned} {comparator: 12 dummies and 5 rings as planned} {cdac: 36 dummies and 1 rings as planned} {check-layout: 6 of 6 cells pass}}
+} -result {pass {guard_ring: 0 dummies and 1 rings as planned} {pair_cc: 4 dummies and 1 rings as planned} {cap_array: 36 dummies and 0 rings as planned} {mirror_p: 2 dummies and 1 rings as planned} {comparator: 20 dummies and 5 rings as planned} {cdac: 36 dummies and 1 rings as planned} {check-layout: 6 of 6 cells pass}}
 
 test built-2 {array dummy removed} -body {
     set dummy [planned [cap_array::plan] "site 0 6"]

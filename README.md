@@ -33,7 +33,7 @@ The rest of the back end (the block's layout, its views and the register file) i
 | Command | Does |
 |---|---|
 | `make` | sizes the devices (`build/sizes.tcl`), fails when a committed netlist differs from the sizing, and builds every layout into `build/mag` and `build/gds` |
-| `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), the layout check, the capacitance comparison of the extracted array, the top-plate comparison of the extracted cdac and comparator, then `signoff run signoff/sar_backend.toml` |
+| `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), the layout check, the capacitance comparison of the extracted array, the top-plate comparison of the extracted cdac and comparator, the comparator's junctions, wiring, decision, recovery and kickback in the sizing against its extraction (`tclsh sizing/wiring.tcl`), then `signoff run signoff/sar_backend.toml` |
 | `make sizes` | rewrites the sizes in the hand-written netlists in place |
 | `make candidates` | simulates every comparator candidate and fails unless the sizing's named choice is the first that meets every assertion (about ten minutes) |
 | `make test` | the project's tests alone |
@@ -41,6 +41,7 @@ The rest of the back end (the block's layout, its views and the register file) i
 | `make check-layout` | the dummy and guard-ring check of every built layout (`layout/check_layout.tcl` in Magic) |
 | `make capacitance` | `signoff extract` of the array, then its group capacitances against the hand values (`tclsh benches/capacitance.tcl -hand`) |
 | `make top-plate` | `signoff extract` of the cdac and the comparator, then the hand Cp against their ngspice AC runs, the 16 C0 step against the linearity bench and the 16 C0 settling at ss against a quarter LSB (`tclsh sizing/top_plate.tcl`), about a minute |
+| `make wiring` | `signoff extract` of the comparator, then the sizing's junctions and wiring table against the extracted cell, the decision time at ss against the sizing's, and the sizing's recovery and kickback decks run on the extracted cell (`tclsh sizing/wiring.tcl`), about 20 s |
 | `make loop` | `signoff extract` of the cdac and the comparator, then the conversion bench on them at tt, ss and ff in three forms of the cdac (`tclsh benches/loop.tcl`, options in `LOOP`); 44 minutes with `LOOP="-jobs 6"` on six cores, not part of `make check` |
 | `make study` | the sampling-gate study at the three corners (`tclsh study/sampling.tcl`), not part of `make check` |
 
