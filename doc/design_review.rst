@@ -248,11 +248,12 @@ ngspice runs (K1 to K5).
        short pfet_01v8 pair nearly misses the overdrive rule at ff.
      - serious
      - The latch device, loads and tail are chosen together by simulation.
-       The chosen pair is pfet_01v8_lvt at L = 1 µm.
+       The chosen pair is pfet_01v8_lvt at L = 0.5 µm (1 µm before the
+       comparator's repair, design review L3).
      - *now*: candidates ``first`` (overdrive −166 mV) and ``short`` in the
        comparator sizing, whose overdrive assertion is tested by
        ``comparator-5`` and ``comparator-6``; the ``decision_time`` row on
-       the extracted comparator (1.27 ns at ss, 0.99 ns at tt, 0.76 ns at
+       the extracted comparator (0.88 ns at ss, 0.63 ns at tt, 0.46 ns at
        ff).
    * - C2
      - The hand model gave a preamplifier gain of 2.34 where simulation
@@ -281,8 +282,9 @@ ngspice runs (K1 to K5).
      - The sizing checks the lowest preamplifier output during six
        comparisons against the tail node plus Vdsat, and the kickback on
        floating 2.2 pF plates against 1.5 mV.
-     - *now*: kickback of the chosen comparator 0.95 mV at ss and 1.47 mV
-       at ss with 1.5 V, ``comparator-9`` and ``comparator-10``.
+     - *now*: kickback of the chosen comparator 0.80 mV at ss and 1.24 mV
+       at ss with 1.5 V in the sizing, 0.99 mV at ss on the extracted cell
+       (``sizing/wiring.tcl``), ``comparator-9`` and ``comparator-10``.
        *planned*: the ``kickback`` row on ``sar_backend``.
    * - K3
      - gm-ratio referral of the latch and load terms is wrong in both
@@ -291,10 +293,12 @@ ngspice runs (K1 to K5).
      - Each share is a planted threshold shift's sensitivity times the
        kit's σ, with the cross pair as a fifth row, checked by a
        Monte Carlo.
-     - *now*: shares total 2.062 mV, against σ 2.14 mV from a 40-sample
-       Monte Carlo at ss (schematic, ``signoff sim``); the ``offset`` row on
-       the extracted comparator, met with σ 2.37 mV and a mean of −0.71 mV
-       (mean − 3σ −7.83 mV).
+     - *now*: shares total 2.043 mV; the ``offset`` row on the extracted
+       comparator, met with σ 2.10 mV and a mean of +0.11 mV (mean − 3σ
+       −6.19 mV). A 40-sample Monte Carlo at ss on the schematic
+       (``signoff sim``) gives σ 2.43 mV, higher because the schematic's
+       equaliser pulse is too short (L4); before the comparator's repair it
+       gave 2.14 mV against shares of 2.062 mV.
    * - K4
      - The energy stretch row is out of reach: the latch and buffers and
        the preamplifier take about 5 pJ per conversion at tt.
@@ -410,7 +414,9 @@ review on their extractions, the cdac with its resistors merged, with only
 its supply resistors merged, or with its supply and reference resistors
 merged, at ss with res and cap nominal and in one case with cap high. It
 found L1 to L3. ``make loop`` (the back-end chapter) runs the same forms of
-the cdac at the locked corners and reproduces each case.
+the cdac at the locked corners and reproduces each case. L4 was found in the
+comparator's repair, when the sizing's recovery deck was run on the
+extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -456,13 +462,37 @@ the cdac at the locked corners and reproduces each case.
        and 1.27 ns at 1 mV at ss, so six decisions take 5.94 ns of 11.06 ns
        against 5.4 ns in the plan.
      - moderate
-     - Not fixed yet: the sizing is to carry junctions and wiring, and the
-       comparator layout to be compacted.
-     - *now*: ``make loop``, whose cycles are about 2 ns at tt and ss, so
-       the stalled frame misses 12 ns at tt (12.06 ns to 12.50 ns) and ss
-       (13.32 ns to 13.64 ns) in every form, listed misses; the
-       ``decision_time`` row. *planned*: the comparator's repair and the
-       ``conversion_time`` row on the block.
+     - Fixed: the sizing's decks carry the junctions of the generators'
+       finger rule and a wiring table per node, and with them the search
+       chooses a 4 × 4 / 0.5 µm latch input pair (``fast``) for the
+       4 × 2 / 1 µm one; the equaliser is drawn as five fingers and the
+       cross pairs get dummies. The extracted decision at 1 mV is 0.63 ns,
+       0.88 ns and 0.46 ns at tt, ss and ff, within 5 % of the sizing's.
+     - *now*: ``tclsh sizing/wiring.tcl`` in ``make check`` (junctions
+       equal, wiring within 30 %, decision at ss within 10 % of the
+       extracted cell); the ``decision_time`` row; ``make loop``, whose
+       stalled frame takes 10.42 ns at tt and 11.98 ns at ss in form ``c``
+       (the comparator chapter). *planned*: the ``conversion_time`` row on
+       the block.
+   * - L4
+     - The equaliser's pulse generator carries 10 fF to 16 fF of wiring on
+       each of d1, d2, d3 and eq against about 2 fF of gate load. On the
+       extracted cell the pulse lasted 1.1 ns at ss and ran past the 0.75 ns
+       window, so the preamplifier reached a quarter LSB after 1.51 ns and
+       the next decision came 1.14 ns after the window.
+     - serious
+     - Partly fixed: the chain is sized with that wiring (0.15 µm inverters,
+       a 2 µm NOR pull-down), which gives 0.42 ns at ss and a quarter LSB
+       after 0.86 ns on the extracted cell. Without the wiring, on the
+       schematic, the pulse lasts under 0.1 ns and the decision after a
+       full-scale step takes the wrong sign. Not fixed yet: the pulse
+       generator drawn with its n and p devices joined locally, so that its
+       devices and not its wiring set the pulse, and the da and db coupling
+       (0.80 ns with the logic's wiring removed).
+     - *now*: the recovery check of the sizing and of
+       ``sizing/wiring.tcl`` on the extracted cell, a listed miss in both;
+       the schematic's carry codes at tt and ss in ``signoff/pending``.
+       *planned*: the pulse generator's layout.
 
 Review of the block plan
 ------------------------

@@ -250,11 +250,11 @@ gives the same values.
      - gain 2.34, gm2 0.440 mS, τ 0.216 ns, tail 97.8 µA (mirrored as
        100 µA)
    * - offset σ: pair, loads, latch, PMOS cross pair, NMOS cross pair
-     - 1.492, 0.395, 0.893, 0.806, 0.650 mV (measured shares)
+     - 1.492, 0.411, 0.981, 0.882, 0.186 mV (measured shares)
    * - offset σ total
-     - 2.062 mV (largest: input pair)
+     - 2.043 mV (largest: input pair)
    * - comparator
-     - candidate ``matched``, see the comparator chapter
+     - candidate ``fast``, see the comparator chapter
    * - unit capacitor
      - 8.50 µm square, 149.65 fF, 32·C0 = 4.789 pF
    * - Cp per side
