@@ -163,8 +163,9 @@ the extracted cell (see "Recovery and cycle time" and "Kickback").
 four fingers with the outer diffusion on either net, and each comparison
 just inside and just past its limit.
 
-From ``make check`` on the landing tree (``build/sizes.tcl`` of candidate
-``fast``, ``signoff extract`` of the comparator with capacitance only):
+From ``tclsh sizing/wiring.tcl`` on the landing tree (``build/sizes.tcl`` of
+candidate ``fast``, ``signoff extract`` of the comparator with capacitance
+only):
 
 .. list-table::
    :header-rows: 1
@@ -595,7 +596,7 @@ second decision starts at the end of the 0.75 ns window.
      - 0.412 ns
      - 0.856 ns
      - 0.759 ns
-   * - extracted cell before this repair (c94ea56)
+   * - extracted cell before this repair (7b4150e)
      - 4.16 ns to 5.27 ns
      - 
      - 1.513 ns
@@ -610,7 +611,8 @@ The pulse is eq above half the supply; the other times count from the step
 at 4.05 ns. The crossing, quarter-LSB and decision figures of the first two
 lines are those of ``tclsh sizing/size.tcl`` and ``tclsh sizing/wiring.tcl``
 on the landing tree; the pulses, and the other lines, come from the same
-deck run by hand with two measures of eq added, on the netlists named.
+deck with two measures of eq added, run once outside the flow on the
+netlists named.
 
 The recovery misses the 0.75 ns window at ss, a listed miss of both the
 sizing (``size::comparator_misses``) and ``sizing/wiring.tcl``. Before this
@@ -837,7 +839,7 @@ threshold shift of the second decision referred to the input. On the
 extracted cell (``tclsh benches/run.tcl -netlist build/extracted/comparator.spice
 benches/threshold_shift.sp``, nominal and mismatch seeds 1 to 3, on the
 landing tree) against the same runs on the extraction before this repair
-(c94ea56):
+(7b4150e):
 
 .. list-table::
    :header-rows: 1
@@ -944,8 +946,8 @@ decision to 1.27 ns at ss on the capacitance-only netlist with the 4 × 2 /
 delay (0.80 ns at 300 mV), through the 1 µm input devices charging xa and
 xb. With the 4 × 4 / 0.5 µm pair of candidate ``fast``, the extracted cell at
 ss decides in 0.584 ns at 300 mV, 0.690 ns at 18.75 mV, 0.738 ns at 9 mV and
-0.877 ns at 1 mV (a deck that times each latch node, run by hand on the
-landing tree), against 0.80, 1.03, 1.10 and 1.27 ns before. The regeneration
+0.877 ns at 1 mV (a deck that times each latch node, run once outside the
+flow on the landing tree), against 0.80, 1.03, 1.10 and 1.27 ns before. The regeneration
 time constant is about 63 ps (80 ps before). The aim of 1.0 ns at 1 mV at ss
 is met with 0.12 ns to spare.
 
@@ -1042,8 +1044,8 @@ Sign-off figures
 ----------------
 
 The figures below are from ``signoff run signoff/sar_backend.toml`` on the
-landing tree, on six cores; ``.ci/run`` on a fresh clone of the landing
-commit gave the same ``values.csv``. The comparator is extracted with
+landing tree, on six cores; ``.ci/run`` on a fresh clone of commit 65519b2
+gave the same ``values.csv``. The comparator is extracted with
 capacitance only (``parasitics = "c"``). With resistance the extracted cell
 holds 3,003 resistors, and one offset sample at ss (mismatch seed 1,
 ``tclsh benches/run.tcl`` on one core) takes 194 s against 18.7 s with

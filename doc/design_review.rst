@@ -164,9 +164,9 @@ Second review
        which leaves at most 0.037 LSB after 8 ns at ss with the sized gate,
        and ``benches/conversion.sp``, whose carry frames each follow a frame
        of code 63 or 0. On the block's schematic the carry codes are right at
-       tt and ff and four read one code out at ss, from the gain error of a
-       schematic without wiring; the ``carry_codes`` row stays pending until
-       the block is laid out. ``make loop`` runs the same frames on the
+       ff, and codes 16 and 47 read one code out at tt and ss, because the
+       schematic's equaliser pulse is too short (L4); the ``carry_codes``
+       row stays pending until the block is laid out. ``make loop`` runs the same frames on the
        extracted cells, where the far-end frame leaves up to 13.3 mV at ss
        (design review B1).
    * - S2
@@ -393,7 +393,8 @@ the comparator's threshold depends on the length of its reset (E2).
        ``benches/conversion.sp`` on the schematic, the second computation at
        ff in the back-end chapter, and the pending rows ``gain_error`` and
        ``carry_codes``. On the extracted cells with capacitance only,
-       ``make loop`` gives +1.45 % at tt, +2.45 % at ss and +1.19 % at ff.
+       ``make loop`` gives +1.66 % at tt, +2.77 % at ss and +1.30 % at ff
+       (+1.45 %, +2.45 % and +1.19 % before the comparator's repair).
    * - E2
      - The extracted comparator's threshold moves with the length of its
        reset. One sample at ss read 1.52 mV with 3 ns of reset, 1.81 mV with
@@ -437,8 +438,10 @@ extracted cell.
        and the settling judged in the loop on the cdac with its resistance.
      - *now*: ``make loop`` in form ``rc``. At ss with res and cap nominal
        code 16 converts to 17 (sixth residue +1.54 mV), and codes 31, 32 and
-       47 fail too; at ss with res and cap high all six carry codes fail and
-       the gain error reads −2.59 %, both listed misses. *planned*: the
+       47 fail too; at ss with res and cap high codes 16, 31, 32 and 47 fail
+       and the gain error reads −2.17 %, and at tt codes 16 and 47 fail (the
+       comparator before its repair held its equaliser past the window and
+       masked them), all listed misses. *planned*: the
        cdac's repair, and the ``carry_codes`` and ``conversion_time`` rows
        on the block.
    * - L2
@@ -455,7 +458,8 @@ extracted cell.
        With res and cap nominal at ss the margins of codes 15, 16, 47 and
        48 are −0.13 mV to 0.76 mV with the references merged. At ss with
        res and cap high codes 15, 16, 47 and 48 fail with capacitance only
-       and the gain error is +2.45 %, both listed misses. *planned*: the
+       and the gain error is +2.77 % (+2.45 % before the comparator's
+       repair), both listed misses. *planned*: the
        cdac's repair and the ``gain_error`` row on the block.
    * - L3
      - The comparator's decision is mostly a fixed delay, 0.80 ns at 300 mV

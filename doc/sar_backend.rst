@@ -585,10 +585,10 @@ The corners ran as ``make loop LOOP="-jobs 6"`` at f4cabb1 on six cores
 commit (run 20261221-130543, three runs at a time). The run times are wall
 times of one ngspice thread each while the other runs shared the machine.
 
-Every wrong code is one code out. At ss with cap high the carry codes fail in
-every form, and ``conv_ns`` misses 12 ns at tt and ss in every form. These
-are the failures of the corners as locked, and each is listed in
-``loop::misses`` with its reason:
+Every wrong code is one code out. At f4cabb1, at ss with cap high the carry
+codes failed in every form, and ``conv_ns`` missed 12 ns at tt and ss in
+every form. These were the failures of the corners as locked, and each was
+listed in ``loop::misses`` with its reason:
 
 .. list-table::
    :header-rows: 1
@@ -613,6 +613,109 @@ are the failures of the corners as locked, and each is listed in
 With res and cap nominal at ss the runs use other settings than the locked
 corner, so their failures are printed as failures and not read against the
 list.
+
+After the comparator's repair (its chapter, design review L3 and L4) the
+same nine runs give the table below (``make loop LOOP="-jobs 4"``, run
+20261221-164307, on four cores, 5 min in ``c``, 14 min to 16 min in
+``rc_refs_merged`` and 22 min to 24 min in ``rc``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Form
+     - Wrong carry codes
+     - Margin (mV)
+     - Slowest frame (ns)
+     - ``conv_ns`` (ns)
+     - Gain error (%)
+     - Energy (pJ)
+   * - tt
+     - ``c``
+     - none
+     - 6.49
+     - 8.16
+     - 10.42
+     - +1.66
+     - 14.42
+   * - tt
+     - ``rc``
+     - 16, 47
+     - 8.03
+     - 8.26
+     - 10.54
+     - +0.17
+     - 14.16
+   * - tt
+     - ``rc_refs_merged``
+     - none
+     - 6.28
+     - 8.23
+     - 10.70
+     - +1.64
+     - 14.49
+   * - ss
+     - ``c``
+     - 15, 16, 47, 48
+     - −3.89
+     - 9.57
+     - 11.98
+     - +2.77
+     - 12.99
+   * - ss
+     - ``rc``
+     - 16, 31, 32, 47
+     - −9.28
+     - 9.27
+     - 11.12
+     - −2.17
+     - 12.83
+   * - ss
+     - ``rc_refs_merged``
+     - 15, 16, 31, 32, 47, 48
+     - −6.74
+     - 9.25
+     - 11.41
+     - +2.14
+     - 13.03
+   * - ff
+     - ``c``
+     - none
+     - 7.68
+     - 7.39
+     - 9.27
+     - +1.30
+     - 16.16
+   * - ff
+     - ``rc``
+     - none
+     - 7.08
+     - 7.41
+     - 9.29
+     - +1.01
+     - 15.75
+   * - ff
+     - ``rc_refs_merged``
+     - none
+     - 7.34
+     - 7.40
+     - 9.29
+     - +1.39
+     - 16.24
+
+``conv_ns`` now meets 12 ns at every corner and in every form, so its
+listed misses are gone. The list holds the carry codes at ss as above (in
+``rc`` now 16, 31, 32 and 47), the gain error at ss in ``c`` (+2.77 %),
+``rc`` (−2.17 %) and now ``rc_refs_merged`` (+2.14 %), and two new cases:
+codes 16 after 63 and 47 after 0 at tt in ``rc``, which read 15 and 48 with a
+residue of 8.1 mV at the second decision. They are right in the forms
+without the reference resistance, so the references' settling (L1) leaves
+the top plate moving when the decision is made; before the repair the
+comparator held its equaliser past the window's end and decided on a
+residue further settled. The margin reads the residues up to the first
+wrong decision; at tt in ``rc`` that decision's residue lay 8.1 mV on the
+right side and the comparator still took the wrong bit, so the margin is
+positive with two wrong codes.
 
 In ``rc`` the gain error falls because the bench reads the 16 C0 step 20 ps
 before the second clkc rises, and with the references' resistance the step has

@@ -633,7 +633,7 @@ proc size::check_listed {chosen} {
 
 # The search over every candidate runs with -candidates all and must find
 # the named choice first; a plain run evaluates the choice alone, because the
-# search costs about ten minutes on two cores.
+# search over eleven candidates costs 16 minutes on four cores.
 proc size::choose_comparator {context all} {
     variable comparator_candidates
     variable comparator_choice
