@@ -324,7 +324,11 @@ candidate reaches a quarter LSB within the window at ss (see "Recovery and
 cycle time").
 
 The table below is from ``make candidates`` on the landing tree, 16 minutes
-on four cores, with the junctions and wiring in every deck. Every stage ran
+on four cores, with the junctions and wiring in every deck. The recovery's
+sign and figures were made a check of their own after that run ("recovery
+sign", which a listed miss of the window does not cover); its entries in the
+last column are read from the same run's recovery figures, and the choice is
+unchanged. Every stage ran
 for every candidate. Overdrive and margin are the least at tt, ss and ff.
 Recovery is the time to a quarter LSB times the gain after the residue step
 at ss. The decision at 1 mV is the slowest of tt, ss and ff; "wrong or none"
@@ -359,7 +363,7 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 0.18 mV (ss)
      - 92.65 mV
      - 4.26 pJ
-     - overdrive, decision, offset, systematic
+     - overdrive, recovery sign, decision, offset, systematic
    * - ``short``
      - pfet_01v8 4 × 1 / 0.15
      - 4 × 0.42 / 0.5
@@ -372,7 +376,7 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 0.14 mV (ss, 1.5 V)
      - 4.33 mV
      - 5.47 pJ
-     - offset
+     - recovery sign, offset
    * - ``lvt``
      - pfet_01v8_lvt 4 × 2 / 0.5
      - 4 × 3.55 / 0.5
@@ -385,7 +389,7 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 0.23 mV (ff)
      - 6.12 mV
      - 5.70 pJ
-     - offset
+     - recovery sign, offset
    * - ``long``
      - pfet_01v8_lvt 4 × 1 / 1
      - 4 × 1.25 / 2
@@ -398,7 +402,7 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 0.42 mV (ss, 1.5 V)
      - 4.67 mV
      - 5.32 pJ
-     - offset, systematic
+     - recovery sign, offset, systematic
    * - ``equalised``
      - pfet_01v8_lvt 4 × 1 / 1
      - 4 × 1.25 / 2
@@ -424,7 +428,7 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 0.27 mV (ss)
      - 102.10 mV
      - 5.16 pJ
-     - decision, offset, systematic
+     - recovery sign, decision, offset, systematic
    * - ``matched``
      - pfet_01v8_lvt 4 × 2 / 1, cross pair 6 µm
      - 4 × 1.25 / 2

@@ -167,6 +167,21 @@ proc size::check_at_most {what values limit scale unit} {
     return [list $where $worst]
 }
 
+# Every figure of the recovery run, and the right sign at the window's end.
+# It stays a check of its own, so that a listed miss of the window never
+# covers a wrong decision or a run that printed nothing.
+proc size::check_recovery_sign {figures half} {
+    foreach key {quarter_at right_at wrong_peak} {
+        if {![dict exists $figures $key]} {
+            fail "recovery: $key was not reached"
+        }
+    }
+    if {[dict get $figures wrong_peak] >= $half} {
+        fail "recovery: the wrong output rose at the end of the window"
+    }
+    return [dict get $figures right_at]
+}
+
 # right sign at the window's end, and inside a quarter lsb times the gain by then
 proc size::check_recovery {figures window half} {
     foreach key {quarter_at right_at wrong_peak} {
@@ -556,6 +571,7 @@ proc size::evaluate_candidate {candidate context all} {
     }
     dict set result cycle_decision $decision_at_residue
     set checks [list \
+        [list recovery_sign [list check_recovery_sign $recovery $half]] \
         [list recovery [list check_recovery $recovery $window $half]] \
         [list cycles [list check_cycles $decision_at_residue $window $logic_delay $cycles $conversion_window]] \
         [list decision [list check_at_most "decision time" [{*}$asserted $decisions $spec_names] $decision_row 1e9 ns]] \

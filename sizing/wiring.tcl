@@ -221,6 +221,9 @@ proc wiring::transient_checks {results} {
     set failures {}
     set rows {}
     set recovery [dict get $results recovery]
+    if {[catch {size::check_recovery_sign $recovery $half} value]} {
+        lappend failures recovery_sign "extracted cell: $value"
+    }
     if {[catch {size::check_recovery $recovery $window $half} value]} {
         lappend failures recovery "extracted cell: $value"
     }

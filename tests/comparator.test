@@ -179,6 +179,24 @@ test comparator-38 {a listed check that passes on the chosen candidate fails} {
     sizing_error {size::check_listed {name fast checked {recovery 1} listed {}}}
 } {comparator check recovery is listed as a miss but passes on fast; take it off the list}
 
+test comparator-40 {recovery sign just inside half the supply} {
+    size::check_recovery_sign {quarter_at 4.9e-9 right_at 5.5e-9 wrong_peak 0.8099} 0.81
+} 5.5e-9
+
+test comparator-41 {recovery sign just past half the supply, and a missing figure} {
+    list [sizing_error {size::check_recovery_sign {quarter_at 4.9e-9 right_at 5.5e-9 wrong_peak 0.8101} 0.81}] \
+        [sizing_error {size::check_recovery_sign {quarter_at 4.9e-9 wrong_peak 0.01} 0.81}]
+} {{recovery: the wrong output rose at the end of the window} {recovery: right_at was not reached}}
+
+test comparator-42 {a wrong recovery decision stops a candidate although the window is listed} {
+    set size::comparator_misses {recovery "reason"}
+    set result [dict create failures {}]
+    set late {quarter_at 4.9e-9 right_at 5.5e-9 wrong_peak 0.9}
+    set passed [size::run_checks result [list [list recovery_sign [list size::check_recovery_sign $late 0.81]] \
+        [list recovery [list size::check_recovery $late 0.75e-9 0.81]]]]
+    list $passed [dict keys [dict get $result failures]] [dict keys [dict get $result listed]]
+} {0 recovery_sign recovery}
+
 test comparator-39 {a listed check that fails on the chosen candidate is accepted} {
     set size::comparator_misses {recovery "reason"}
     sizing_error {size::check_listed {name fast checked {kickback 1} listed {recovery late}}}

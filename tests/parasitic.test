@@ -223,11 +223,19 @@ test transient-4 {a kickback run without kick_n fails} {
         kick_tt {kick_p 1e-3} kick_ss {kick_p 1e-3 kick_n 1e-3} kick_ff {kick_p 1e-3 kick_n 1e-3}]}
 } {the kickback run at tt on the extracted cell printed no kick_n}
 
-test transient-5 {a recovery that never reached a quarter lsb fails} {
+test transient-5 {a recovery that never reached a quarter lsb fails apart from the window} {
     set results [dict create recovery {right_at 5.5e-9 wrong_peak 0} kick_tt {kick_p 1e-3 kick_n 1e-3} \
         kick_ss {kick_p 1e-3 kick_n 1e-3} kick_ff {kick_p 1e-3 kick_n 1e-3}]
     dict get [wiring::transient_checks $results] failures
-} {recovery {extracted cell: recovery: quarter_at was not reached}}
+} {recovery_sign {extracted cell: recovery: quarter_at was not reached} recovery {extracted cell: recovery: quarter_at was not reached}}
+
+test transient-7 {a wrong decision late in the window fails apart from the window, and is not a listed miss} {
+    set results [dict create recovery {quarter_at 4.9e-9 right_at 5.5e-9 wrong_peak 0.82} \
+        kick_tt {kick_p 1e-3 kick_n 1e-3} kick_ss {kick_p 1e-3 kick_n 1e-3} kick_ff {kick_p 1e-3 kick_n 1e-3}]
+    set failures [dict get [wiring::transient_checks $results] failures]
+    lassign [wiring::sorted $failures $wiring::misses] counted listed
+    list [llength $counted] [llength $listed]
+} {1 1}
 
 test transient-6 {a candidate whose sizing wrote no deck fails} {
     failure {wiring::rerun nosuchcandidate /dev/null}
