@@ -7,11 +7,10 @@ vdifferential differential 0 dc {differential}
 einp inp common differential 0 0.5
 einn inn common differential 0 -0.5
 isink ibias 0 10u
-* clkc is low for 2 ns because the extracted cell's threshold moves with
-* the reset time (one ss sample read 1.8 mV with 2 ns and 7.9 mV with 1 ns),
-* and high for 1.96 ns because decisions near the threshold take up to
-* 1.8 ns at 1.5 V
-vclock clkc 0 pulse(0 {vdd} 2n 20p 20p 1.96n 4n)
+* clkc is low for the SAR model's 0.75 ns window between its 50 % points,
+* because the threshold moves with the reset time, and high for 1.96 ns
+* because decisions near the threshold take up to 1.8 ns at 1.5 V
+vclock clkc 0 pulse(0 {vdd} 0.75n 20p 20p 1.96n 2.73n)
 xcomparator inp inn clkc outp outn ibias vdd 0 comparator
 cloadp outp 0 10f
 cloadn outn 0 10f
@@ -21,8 +20,8 @@ set num_threads=1
 
 * the const plot outlasts every reset, so all that the search keeps is made
 * here, before the first analysis puts new vectors in a plot of its own
-let period = 4n
-let reading = 3.95n
+let period = 2.73n
+let reading = 2.69n
 let edge = 20p
 let shift = 100p
 let limit = 100m

@@ -813,13 +813,13 @@ Benches
 
 ``benches/offset.sp`` prints ``offset_mv``. At the 0.9 V input common mode it
 bisects the differential input over ±100 mV with ``alterparam`` and
-``reset`` to below 0.5 mV (nine steps). Each step runs two 4 ns clkc cycles
-and reads the second decision. It then ramps the input by 0.1 mV per cycle
+``reset`` to below 0.5 mV (nine steps). Each step runs two 2.73 ns clkc
+cycles and reads the second decision. It then ramps the input by 0.1 mV per cycle
 from 0.5 mV below that point to 0.5 mV above and back (21 cycles in one
 transient, after one cycle that is not read). The offset is the mean of the
 upward and downward switching points. The search leaves the threshold within
 0.2 mV of its result, and in 40 samples at ss at each of 1.62 V and 1.5 V
-every switching point fell within 0.2 mV of it, so the ramp has 0.3 mV to
+every switching point fell within 0.4 mV of it, so the ramp has 0.1 mV to
 spare at both ends.
 
 The first decision after the operating point and every later one, which
@@ -878,12 +878,11 @@ holds the gain on the schematic within 0.05 of the sizing's, reads back
 1 mV added to inp after the first reading as a −1 mV shift on both
 polarities, and fails a netlist without da and db.
 
-The clkc period is 4 ns with a 2 ns low phase, because the extracted cell's
-threshold depends on how long the reset lasts. One sample at ss read
-1.52 mV with 3 ns low, 1.81 mV with 2 ns, 2.69 mV with 1.5 ns and 7.86 mV
-with 1 ns. The 1.96 ns high phase is kept as well, because near the
-threshold a decision at 1.5 V takes up to 1.8 ns. A largest time step of
-30 ps or 50 ps instead of 20 ps moved some samples by up to one ramp step.
+clkc is low for 0.75 ns between its 50 % points, the window of the SAR
+model, because the threshold depends on how long the reset lasts and the
+block resets the comparator for that window before every decision. It is
+high for 1.96 ns, because near the threshold a decision at 1.5 V takes up to
+1.8 ns. Each reading is 40 ps before clkc falls.
 
 ``benches/decision.sp`` prints ``tdec_outp_ns``, ``tdec_outn_ns`` and their
 larger value ``tdec_ns``. It runs +1 mV and −1 mV at the 0.9 V common mode

@@ -226,5 +226,5 @@ For this budget the offset bench ramps over ±0.5 mV around the bisection
 result instead of ±1 mV. On 40 samples at 1.62 V and at 1.5 V it gave the
 same offsets as before at about 60 % of the time a sample (15.6 s against
 25.4 s on average, on a shared machine), and in the run above a sample took
-12.7 s. Its clock period stays at 4 ns (see the comparator chapter). The conversion bench runs the block's schematic with a largest time step
+12.7 s, with a clock period of 4 ns then. The period is now 2.73 ns, the window of the SAR model and a 1.96 ns high phase (see the comparator chapter). The conversion bench runs the block's schematic with a largest time step
 of 20 ps, about three minutes a corner on one core.
