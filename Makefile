@@ -15,7 +15,7 @@ build/sizes.tcl: $(SIZING) $(NETLISTS)
 sizes:
 	tclsh sizing/size.tcl
 
-# every comparator candidate, 16 minutes on four cores; the choice must come first
+# every comparator candidate, 22 minutes on eight cores; the choice must come first
 candidates:
 	tclsh sizing/size.tcl -check 1 -candidates all
 

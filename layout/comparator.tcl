@@ -87,8 +87,8 @@ proc comparator::read_sizes {} {
 
     # Each side of the latch block draws the cross pair, the regeneration
     # pair and its half of the tail as two fingers, and half the clock
-    # inverter.
-    foreach name {cross.w regen.w ltail.wf clock.wp clock.wn} {
+    # inverter. The NOR's pull-up is two fingers as well.
+    foreach name {cross.w regen.w ltail.wf clock.wp clock.wn nor.wp} {
         set width [dict get $sizes $name]
         if {$width % 10 != 0 || $width < 840} {
             error "sizes($name) is [expr {$width / 1000.0}] um, which makes no two fingers of at least 0.42 um"
@@ -395,7 +395,7 @@ proc comparator::rows {sizes} {
     set logic_p [list \
         [island pfet ${delay.wp} ${delay.l} {d1 vdd d2} {clkc d1}] \
         [island pfet ${delay.wp} ${delay.l} {vdd d3} {d2}] \
-        [island pfet ${nor.wp} $short {vdd e1 eq} {clkc d3}]]
+        [island pfet [expr {${nor.wp} / 2}] $short {vdd e1 eq e1 vdd} {clkc d3 d3 clkc}]]
     set logic_n [list \
         [island nfet ${delay.wn} ${delay.l} {d1 vss d2} {clkc d1}] \
         [island nfet ${delay.wn} ${delay.l} {vss d3} {d2}] \

@@ -38,22 +38,22 @@ xequal4 db eq da vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15
 xequal5 da eq db vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15
 
 * clock and equaliser pulse, eq = nor(clkc, three inversions of clkc)
-xclockp clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
-xclockn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xdelay1p d1 clkc vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-xdelay1n d1 clkc vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-xdelay2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-xdelay2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-xdelay3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-xdelay3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
-xnor1p e1 clkc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-xnor2p eq d3 e1 vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-xnor1n eq clkc vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-xnor2n eq d3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xclockp clkb clkc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+xclockn clkb clkc vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+xdelay1p d1 clkc vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xdelay1n d1 clkc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+xdelay2p d2 d1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xdelay2n d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+xdelay3p d3 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xdelay3n d3 d2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+xnor1p e1 clkc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
+xnor2p eq d3 e1 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
+xnor1n eq clkc vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xnor2n eq d3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 
 * latch
-xltail1 lt clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
-xltail2 lt clkb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+xltail1 lt clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+xltail2 lt clkb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
 xlatcha1 xa da lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 xlatcha2 xa da lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 xlatcha3 xa da lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
@@ -65,23 +65,23 @@ xlatchb4 xb db lt vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 * row-end dummies, off, inner diffusion on the latch tail node
 xlatchd1 lt vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
 xlatchd2 lt vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5
-xcrossa la lb xa vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
-xcrossb lb la xb vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+xcrossa la lb xa vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
+xcrossb lb la xb vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15
 xregena la lb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 xregenb lb la vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 * row-end dummies of the cross pairs, off, inner diffusion on xa, xb or vss
-xcrossda1 xa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-xcrossda2 xa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-xcrossdb1 xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
-xcrossdb2 xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15
+xcrossda1 xa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+xcrossda2 xa vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+xcrossdb1 xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
+xcrossdb2 xb vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15
 xregenda1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xregenda2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xregendb1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xregendb2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xreseta1 xa clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xresetb1 xb clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xreseta2 la clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
-xresetb2 lb clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xreseta1 xa clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xresetb1 xb clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xreseta2 la clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xresetb2 lb clkb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * output buffers, the first inverter skewed high
 xbuffera1p ba la vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15

@@ -62,14 +62,15 @@ namespace eval size {
     variable comparator_fixed {
         tail.wf 4 tail.l 1 bias.fingers 1
         equal.wf 1.6 equal.l 0.15 equal.fingers 5
-        clock.wp 2 clock.wn 1 delay.wp 1.5 delay.wn 0.75 delay.l 0.15 nor.wp 6 nor.wn 2
+        clock.wp 6 clock.wn 3 delay.wp 3 delay.wn 1.5 delay.l 0.15 nor.wp 12 nor.wn 4
         ltail.wf 4 ltail.l 0.15 ltail.fingers 2
-        cross.w 2 cross.l 0.15 regen.w 2 regen.l 0.15 reset.w 1
+        cross.w 2 cross.l 0.15 regen.w 2 regen.l 0.15 reset.w 2
         buffer.wp 2 buffer.wn 0.42 drive.wp 2 drive.wn 1
     }
 
     # candidates in order of preference, the first that meets every
-    # assertion is chosen
+    # assertion is chosen; window is fast with a wider cross pair and latch
+    # tail, and comes first for its lower offset after the window's reset
     variable comparator_candidates {
         {name first latch.model pfet_01v8 latch.wf 6.3 latch.l 0.5 latch.fingers 4
             load.wf 3.55 load.l 0.5 load.fingers 4 equaliser 0}
@@ -91,17 +92,20 @@ namespace eval size {
             load.wf 1 load.l 2 load.fingers 4 cross.w 8 equaliser 1}
         {name narrow latch.model pfet_01v8_lvt latch.wf 3 latch.l 0.5 latch.fingers 4
             load.wf 1.25 load.l 2 load.fingers 4 cross.w 6 equaliser 1}
+        {name window latch.model pfet_01v8_lvt latch.wf 4 latch.l 0.5 latch.fingers 4
+            load.wf 1.25 load.l 2 load.fingers 4 cross.w 12 ltail.wf 6 equaliser 1}
         {name fast latch.model pfet_01v8_lvt latch.wf 4 latch.l 0.5 latch.fingers 4
             load.wf 1.25 load.l 2 load.fingers 4 cross.w 6 equaliser 1}
     }
 
-    variable comparator_choice fast
+    variable comparator_choice window
 
     # checks that fail at this revision, each with its reason; a listed check
     # is printed and does not stop a candidate, and one that passes on the
     # chosen candidate must come off the list
     variable comparator_misses {
-        recovery "the wiring of the equaliser's pulse generator (d1 to d3 and eq, 10 to 16 fF each on minimum inverters and the NOR) stretches the pulse; with the chain resized the extracted cell reaches a quarter LSB in 0.84 ns at ss, and 0.80 ns with all that wiring removed, because of the da and db coupling"
+        window_offset "with clkc reset for the loop's 0.75 ns window the preamplifier output is about half settled when clkc rises, so the latch input pair and the PMOS cross pair reach the input divided by about half the gain"
+        recovery "the decks, whose wiring is one capacitance to vss per node and leaves out the couplings between nodes, reach a quarter LSB in 0.87 ns at ss, where the extracted cell reaches it in 0.75 ns"
     }
 
     # crossings are reported, not asserted
@@ -583,35 +587,57 @@ proc size::evaluate_candidate {candidate context all} {
         return $result
     }
 
-    # offset shares from planted threshold shifts at ss
+    # offset shares from planted threshold shifts at ss, with the
+    # preamplifier settled from its operating point and after a reset of the
+    # conversion loop's window
     set groups [offset_groups $sizes [dict get $context pair fingers]]
     set plants [dict create base ""]
     dict for {group devices} $groups {
         dict set plants $group [plant_lines $devices $plant]
     }
+    set clockings [offset_clockings $window]
     set runs {}
-    dict for {group lines} $plants {
-        lappend runs [start_comparator_run comparator_${name}_offset_$group sizing/benches/comparator_offset.sp $ss \
-            [list @PLANT@ $lines @RANGE@ [format %g $offset_range] @STEPS@ $offset_steps] $netlists]
+    dict for {clocking substitutions} $clockings {
+        dict for {group lines} $plants {
+            lappend runs [start_comparator_run comparator_${name}_${clocking}_$group sizing/benches/comparator_offset.sp $ss \
+                [list @PLANT@ $lines @RANGE@ [format %g $offset_range] @STEPS@ $offset_steps {*}$substitutions] $netlists]
+        }
     }
     set offsets [finish_runs $runs]
-    set base [expr {1e-3 * [need [dict get $offsets comparator_${name}_offset_base] offset_mv "offset at ss"]}]
     set sigmas [group_sigmas [dict get $context facts] $sizes [dict get $context pair]]
-    set shares [dict create]
-    dict for {group devices} $groups {
-        set planted [expr {1e-3 * [need [dict get $offsets comparator_${name}_offset_$group] offset_mv "offset at ss"]}]
-        set sensitivity [expr {abs($planted - $base) / $plant}]
-        dict set result sensitivity $group $sensitivity
-        dict set shares $group [expr {$sensitivity * [dict get $sigmas $group]}]
-    }
-    dict set result systematic $base
-    dict set result shares $shares
     dict set result sigmas $sigmas
+    foreach {clocking prefix} {settled {} window window_} {
+        set base [expr {1e-3 * [need [dict get $offsets comparator_${name}_${clocking}_base] offset_mv "offset at ss"]}]
+        set shares [dict create]
+        dict for {group devices} $groups {
+            set planted [expr {1e-3 * [need [dict get $offsets comparator_${name}_${clocking}_$group] offset_mv "offset at ss"]}]
+            set sensitivity [expr {abs($planted - $base) / $plant}]
+            dict set result ${prefix}sensitivity $group $sensitivity
+            dict set shares $group [expr {$sensitivity * [dict get $sigmas $group]}]
+        }
+        dict set result ${prefix}systematic $base
+        dict set result ${prefix}shares $shares
+    }
     set checks [list \
-        [list offset [list check_offset $shares $offset_target]] \
-        [list systematic [list check_systematic $base $systematic_limit]]]
+        [list offset [list check_offset [dict get $result shares] $offset_target]] \
+        [list systematic [list check_systematic [dict get $result systematic] $systematic_limit]] \
+        [list window_offset [list check_offset [dict get $result window_shares] $offset_target]]]
     run_checks result $checks
     return $result
+}
+
+# clkc of the offset deck and the instant read: settled reads one decision
+# from the operating point, window the second of two, which follows a reset
+# as long as the loop's window
+proc size::offset_clockings {window} {
+    set high 1.96e-9
+    set edge 20e-12
+    set period [expr {$window + $high + $edge}]
+    return [dict create \
+        settled [list @CLOCK@ "pulse(0 {vdd} 1.5n 50p 50p 1.2n 4n)" @READ@ 2.6n] \
+        window [list @CLOCK@ [format "pulse(0 {vdd} %gn %gp %gp %gn %gn)" [expr {$window * 1e9}] \
+                [expr {$edge * 1e12}] [expr {$edge * 1e12}] [expr {$high * 1e9}] [expr {$period * 1e9}]] \
+            @READ@ [format %gn [expr {(2.0 * $period - 40e-12) * 1e9}]]]]
 }
 
 # Runs each {name command} in the caller's namespace, keeps figures and
@@ -649,7 +675,7 @@ proc size::check_listed {chosen} {
 
 # The search over every candidate runs with -candidates all and must find
 # the named choice first; a plain run evaluates the choice alone, because the
-# search over eleven candidates costs 16 minutes on four cores.
+# search over twelve candidates costs 22 minutes on eight cores.
 proc size::choose_comparator {context all} {
     variable comparator_candidates
     variable comparator_choice
@@ -758,12 +784,13 @@ proc size::candidate_row {evaluation} {
         dict set row decision [largest [dict filter [dict get $evaluation decisions] script {where value} \
             {expr {$where in $names}}]]
     }
-    if {[dict exists $evaluation shares]} {
+    foreach {key table} {offset shares window_offset window_shares} {
+        if {![dict exists $evaluation $table]} continue
         set sum 0.0
-        foreach share [dict values [dict get $evaluation shares]] {
+        foreach share [dict values [dict get $evaluation $table]] {
             set sum [expr {$sum + $share * $share}]
         }
-        dict set row offset [expr {sqrt($sum)}]
+        dict set row $key [expr {sqrt($sum)}]
     }
     dict set row failures [dict get $evaluation failures]
     dict set row listed [expr {[dict exists $evaluation listed] ? [dict get $evaluation listed] : {}}]
@@ -781,6 +808,8 @@ proc size::write_comparator_figures {result path} {
         energy [dict get $chosen energy] cycle_decision [dict get $chosen cycle_decision] \
         shares [dict get $chosen shares] sensitivity [dict get $chosen sensitivity] \
         sigmas [dict get $chosen sigmas] systematic [dict get $chosen systematic] \
+        window_shares [dict get $chosen window_shares] window_sensitivity [dict get $chosen window_sensitivity] \
+        window_systematic [dict get $chosen window_systematic] \
         kick_figures [dict get $chosen kick_figures] \
         candidates [lmap evaluation [dict get $result candidates] {candidate_row $evaluation}]]
     file mkdir [file dirname $path]
@@ -820,11 +849,17 @@ proc size::comparator_report {result} {
         lappend lines [format "  kickback %-9s %.3f mV" $where [expr {$value * 1e3}]]
     }
     dict for {group share} [dict get $chosen shares] {
-        lappend lines [format "  offset %-11s %.3f mV (sensitivity %.3f, sigma %.3f mV)" $group [expr {$share * 1e3}] \
-            [dict get $chosen sensitivity $group] [expr {[dict get $chosen sigmas $group] * 1e3}]]
+        lappend lines [format "  offset %-11s %.3f mV (sensitivity %.3f, sigma %.3f mV); window %.3f mV (%.3f)" \
+            $group [expr {$share * 1e3}] [dict get $chosen sensitivity $group] [expr {[dict get $chosen sigmas $group] * 1e3}] \
+            [expr {[dict get $chosen window_shares $group] * 1e3}] [dict get $chosen window_sensitivity $group]]
     }
-    lappend lines [format "  offset total       %.3f mV, systematic %.3f mV" \
-        [expr {[dict get $result offset total] * 1e3}] [expr {[dict get $chosen systematic] * 1e3}]]
+    set sum 0.0
+    foreach share [dict values [dict get $chosen window_shares]] {
+        set sum [expr {$sum + $share * $share}]
+    }
+    lappend lines [format "  offset total       %.3f mV, systematic %.3f mV; window %.3f mV, systematic %.3f mV" \
+        [expr {[dict get $result offset total] * 1e3}] [expr {[dict get $chosen systematic] * 1e3}] \
+        [expr {sqrt($sum) * 1e3}] [expr {[dict get $chosen window_systematic] * 1e3}]]
     lappend lines [format "  energy at tt       %.2f pJ over six comparisons" [expr {[dict get $chosen energy] * 1e12}]]
     if {[dict exists $chosen listed]} {
         variable comparator_misses

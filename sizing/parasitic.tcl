@@ -16,9 +16,9 @@ namespace eval size {
     # extracted cell (tclsh sizing/parasitic.tcl compares the two): every
     # coupling of the node's wires to other nets, counted as if to vss.
     variable node_wiring {
-        da 20.3e-15 db 20.3e-15 s 27.1e-15 nb 21.9e-15 lt 6.5e-15
-        xa 3.8e-15 xb 3.8e-15 la 4.1e-15 lb 4.1e-15 ba 1.2e-15 bb 1.2e-15
-        clkb 5.2e-15 d1 10.3e-15 d2 11.2e-15 d3 10.3e-15 e1 0.26e-15 eq 16.2e-15
+        da 20.3e-15 db 20.3e-15 s 27.1e-15 nb 21.9e-15 lt 7.7e-15
+        xa 4.9e-15 xb 4.9e-15 la 5.2e-15 lb 5.2e-15 ba 1.2e-15 bb 1.2e-15
+        clkb 5.9e-15 d1 11.4e-15 d2 12.3e-15 d3 12.2e-15 e1 5.7e-15 eq 18.6e-15
     }
 
     # largest relative difference of a node's wiring from the extraction
@@ -124,7 +124,7 @@ proc size::comparator_rows {sizes pair_fingers mirror_fingers} {
         lappend rows [list comparator $row_column [list d1 $supply d2] [list xdelay1$type xdelay2$type]] \
             [list comparator $row_column [list $supply d3] [list xdelay3$type]]
     }
-    lappend rows [list comparator $row_column {vdd e1 eq} {xnor1p xnor2p}] \
+    lappend rows [list comparator $row_column {vdd e1 eq e1 vdd} {xnor1p xnor2p xnor2p xnor1p}] \
         [list comparator $row_column {eq vss eq} {xnor1n xnor2n}]
 
     # latch input row: dummy, A fingers, B fingers, dummy, lt at the axis

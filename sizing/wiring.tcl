@@ -19,9 +19,7 @@ namespace eval wiring {
 
     # checks that fail at this revision, each with its reason; a listed check
     # is printed and not counted, and one that passes must come off the list
-    variable misses {
-        recovery "the sizing lists the same miss: the wiring of the equaliser's pulse generator and the da and db coupling"
-    }
+    variable misses {}
 }
 
 proc wiring::fail {message} {

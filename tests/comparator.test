@@ -202,6 +202,28 @@ test comparator-39 {a listed check that fails on the chosen candidate is accepte
     sizing_error {size::check_listed {name fast checked {kickback 1} listed {recovery late}}}
 } {no error}
 
+# clocking of the offset decks
+
+test comparator-43 {the window clocking is the offset bench's clkc, read 40 ps before the second fall} {
+    set clocking [dict get [size::offset_clockings 0.75e-9] window]
+    set bench [read_text [file join $root benches offset.sp] bench]
+    regexp -line {^vclock clkc 0 (pulse\(.*\))$} $bench -> source
+    list [expr {[dict get $clocking @CLOCK@] eq $source}] [dict get $clocking @READ@]
+} {1 5.42n}
+
+test comparator-44 {a longer window lengthens the low phase alone} {
+    dict get [size::offset_clockings 1e-9] window
+} {@CLOCK@ {pulse(0 {vdd} 1n 20p 20p 1.96n 2.98n)} @READ@ 5.92n}
+
+test comparator-45 {the window's offset total is listed, the settled one still stops a candidate} {
+    set size::comparator_misses {window_offset "reason"}
+    set result [dict create failures {}]
+    set passed [size::run_checks result [list \
+        [list offset [list size::check_offset {pair 1.5e-3 latch 1.5e-3} 2.1e-3]] \
+        [list window_offset [list size::check_offset {pair 1.5e-3 latch 1.6e-3} 2.1e-3]]]]
+    list $passed [dict keys [dict get $result failures]] [dict keys [dict get $result listed]]
+} {0 offset window_offset}
+
 test comparator-29 {a device under no rule fails} {
     sizing_error {size::check_sized "xspare a b c d sky130_fd_pr__nfet_01v8 w=1 l=1" [size::comparator_rules $sizes] test.spice}
 } {test.spice: xspare falls under 0 sizing rules}

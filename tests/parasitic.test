@@ -233,7 +233,7 @@ test transient-7 {a wrong decision late in the window fails apart from the windo
     set results [dict create recovery {quarter_at 4.9e-9 right_at 5.5e-9 wrong_peak 0.82} \
         kick_tt {kick_p 1e-3 kick_n 1e-3} kick_ss {kick_p 1e-3 kick_n 1e-3} kick_ff {kick_p 1e-3 kick_n 1e-3}]
     set failures [dict get [wiring::transient_checks $results] failures]
-    lassign [wiring::sorted $failures $wiring::misses] counted listed
+    lassign [wiring::sorted $failures {recovery "listed here"}] counted listed
     list [llength $counted] [llength $listed]
 } {1 1}
 

@@ -5,7 +5,7 @@ vcm cm 0 0.9
 vd d 0 0
 ep inp cm d 0 0.5
 en inn cm d 0 -0.5
-vc clkc 0 pulse(0 {vdd} 1.5n 50p 50p 1.2n 4n)
+vc clkc 0 @CLOCK@
 cp outp 0 10f
 cn outn 0 10f
 xdut inp inn clkc outp outn ibias vdd 0 comparator
@@ -22,7 +22,7 @@ let step = 0
 while step < @STEPS@
   let middle = (low + high) / 2
   alter vd dc = $&middle
-  tran 10p 2.6n
+  tran 10p @READ@
   let last = length(v(outp)) - 1
   if v(outp)[last] > v(outn)[last]
     let high = middle

@@ -35,7 +35,7 @@ The rest of the back end (the block's layout, its views and the register file) i
 | `make` | sizes the devices (`build/sizes.tcl`), fails when a committed netlist differs from the sizing, and builds every layout into `build/mag` and `build/gds` |
 | `make check` | the project's tests (`tclsh tests/all.tcl`), the comparison of the hand calculations with ngspice (`tclsh sizing/compare.tcl`), the layout check, the capacitance comparison of the extracted array, the top-plate comparison of the extracted cdac and comparator, the comparator's junctions, wiring, decision, recovery and kickback in the sizing against its extraction (`tclsh sizing/wiring.tcl`), then `signoff run signoff/sar_backend.toml` |
 | `make sizes` | rewrites the sizes in the hand-written netlists in place |
-| `make candidates` | simulates every comparator candidate and fails unless the sizing's named choice is the first that meets every assertion (16 minutes on four cores) |
+| `make candidates` | simulates every comparator candidate and fails unless the sizing's named choice is the first that meets every assertion (22 minutes on eight cores) |
 | `make test` | the project's tests alone |
 | `make compare` | the comparison of the sizing's hand values with ngspice alone |
 | `make check-layout` | the dummy and guard-ring check of every built layout (`layout/check_layout.tcl` in Magic) |
