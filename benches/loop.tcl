@@ -26,14 +26,11 @@ namespace eval loop {
     # sizing's vrefp and the bench's window: key, then the reason
     variable misses {}
     foreach {form reason} {
-        c "cap high: the far-end frame's memory (5.9 mV at code 16) and a gain 2.4 % high (design review L2, B1)"
-        rc "the reference wiring's settling (design review L1) and the far-end frame's memory (13.3 mV at code 16)"
-        rc_refs_merged "the far-end frame's memory, 10.6 mV at code 16 with the signal wiring (design review L2, B1)"
+        c "cap high: the far-end frame's memory (5.8 mV at code 16) and a gain 2.8 % high (design review L2, B1)"
+        rc "the reference wiring's settling (design review L1) and the far-end frame's memory (13.2 mV at code 16)"
+        rc_refs_merged "the far-end frame's memory, 10.5 mV at code 16 with the signal wiring (design review L2, B1)"
     } {
         set cases {{16 after 63} {47 after 0}}
-        if {$form ne "rc"} {
-            lappend cases {15 after 63} {48 after 0}
-        }
         if {$form ne "c"} {
             lappend cases {31 after 63} {32 after 0}
         }
@@ -43,11 +40,11 @@ namespace eval loop {
     }
     foreach case {{16 after 63} {47 after 0}} {
         lappend misses "tt rc code $case" \
-            "the reference wiring's settling (design review L1): the residue is 8.1 mV at the decision, right in the forms without the reference resistance; the comparator before its repair held its equaliser to the window's end and decided later"
+            "the reference wiring's settling (design review L1): the residue read before the second decision is 8.1 mV on the right side and the bit is wrong; right in the forms without the reference resistance"
     }
     lappend misses "ss c gain_error_pct" "about +2.8 %, vrefp set from the hand Cp with cap high (design review L2)" \
-        "ss rc gain_error_pct" "about -2.2 %, the 16 C0 step unsettled through the reference wiring (design review L1, D2)" \
-        "ss rc_refs_merged gain_error_pct" "about +2.1 %, vrefp set from the hand Cp with cap high and the signal wiring (design review L2)"
+        "ss rc gain_error_pct" "about -2.1 %, the 16 C0 step unsettled through the reference wiring (design review L1, D2)" \
+        "ss rc_refs_merged gain_error_pct" "about +2.2 %, vrefp set from the hand Cp with cap high and the signal wiring (design review L2)"
 }
 
 proc loop::fail {message} {

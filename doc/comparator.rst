@@ -55,12 +55,18 @@ The equaliser is an nfet of five fingers between da and db. Its gate pulse
 starts when clkc falls and lasts three inverter delays of the delay chain
 (NOR of clkc and the chain's output). It removes the previous decision's
 steering of the preamplifier at the start of each settling window, so the
-next residue starts from zero (finding K1). The chain is sized with the
-wiring of the pulse generator, which is larger than its devices' own
-capacitance: on the extracted cell the pulse (eq above half the supply)
-lasts 0.30 ns at tt, 0.42 ns at ss and 0.23 ns at ff, and on the schematic,
-which has no wiring, only 0.07 ns, 0.09 ns and 0.06 ns, too short to
-equalise (see "Recovery and cycle time" and design review L4).
+next residue starts from zero (finding K1). The window is 0.75 ns, and the
+preamplifier's time constant at ss is about 0.5 ns, so the offset depends on
+how much of the window the latch reset and the pulse leave to the
+preamplifier (see "Offset"). The clock inverter, the reset switches and the
+pulse generator are therefore sized to finish the reset early: xa falls
+below 0.2 V about 0.2 ns after clkc falls at ss, and on the extracted cell the pulse
+(eq above half the supply) lies 0.06 ns to 0.26 ns after clkc falls at tt,
+0.08 ns to 0.36 ns at ss and 0.05 ns to 0.19 ns at ff. The chain is sized
+with the wiring of the pulse generator, which is larger than its devices'
+own capacitance, so on the schematic the pulse lasts only 0.07 ns, 0.09 ns
+and 0.05 ns, too short to equalise (see "Recovery and cycle time" and design
+review L4).
 
 Sizes
 -----
@@ -93,28 +99,28 @@ the cross pair and the recovery remedy come from the simulated choice below.
      - 5 × 1.6 / 0.15
    * - latch tail
      - pfet_01v8
-     - 2 × 4 / 0.15
+     - 2 × 6 / 0.15
    * - latch input pair, each side
      - pfet_01v8_lvt
      - 4 × 4 / 0.5
    * - PMOS cross pair, each side
      - pfet_01v8
-     - 6 / 0.15
+     - 12 / 0.15
    * - NMOS cross pair, each side
      - nfet_01v8
      - 2 / 0.15
    * - reset switches
      - nfet_01v8
-     - 1 / 0.15
+     - 2 / 0.15
    * - clock inverter
      - pfet_01v8, nfet_01v8
-     - 2 / 0.15, 1 / 0.15
+     - 6 / 0.15, 3 / 0.15
    * - delay chain, three inverters
      - pfet_01v8, nfet_01v8
-     - 1.5 / 0.15, 0.75 / 0.15
+     - 3 / 0.15, 1.5 / 0.15
    * - equaliser NOR
      - pfet_01v8, nfet_01v8
-     - 6 / 0.15, 2 / 0.15
+     - 12 / 0.15 (two fingers), 4 / 0.15
    * - buffer, first inverter
      - pfet_01v8, nfet_01v8
      - 2 / 0.15, 0.42 / 0.15
@@ -164,7 +170,7 @@ four fingers with the outer diffusion on either net, and each comparison
 just inside and just past its limit.
 
 From ``tclsh sizing/wiring.tcl`` on the landing tree (``build/sizes.tcl`` of
-candidate ``fast``, ``signoff extract`` of the comparator with capacitance
+candidate ``window``, ``signoff extract`` of the comparator with capacitance
 only):
 
 .. list-table::
@@ -179,7 +185,7 @@ only):
      - 12.054 µm²
      - 12.054 µm², 12.054 µm²
      - 20.3 fF
-     - 20.03 fF, 20.50 fF
+     - 20.27 fF, 20.74 fF
    * - s
      - 30.870 µm²
      - 30.870 µm²
@@ -191,79 +197,77 @@ only):
      - 21.9 fF
      - 21.93 fF
    * - lt
-     - 6.960 µm²
-     - 6.960 µm²
-     - 6.5 fF
-     - 6.49 fF
+     - 7.540 µm²
+     - 7.540 µm²
+     - 7.7 fF
+     - 7.68 fF
    * - xa, xb
-     - 4.350 µm²
-     - 4.350 µm², 4.350 µm²
-     - 3.8 fF
-     - 3.80 fF, 3.80 fF
+     - 6.380 µm²
+     - 6.380 µm², 6.380 µm²
+     - 4.9 fF
+     - 4.87 fF, 4.87 fF
    * - la, lb
-     - 1.450 µm²
-     - 1.450 µm², 1.450 µm²
-     - 4.1 fF
-     - 4.13 fF, 4.12 fF
+     - 2.610 µm²
+     - 2.610 µm², 2.610 µm²
+     - 5.2 fF
+     - 5.21 fF, 5.20 fF
    * - ba, bb
      - 0.702 µm²
      - 0.702 µm², 0.702 µm²
      - 1.2 fF
-     - 1.16 fF, 1.16 fF
+     - 1.15 fF, 1.15 fF
    * - clkb
-     - 0.870 µm²
-     - 0.870 µm²
-     - 5.2 fF
-     - 5.21 fF
+     - 2.610 µm²
+     - 2.610 µm²
+     - 5.9 fF
+     - 5.90 fF
    * - d1, d2, d3
-     - 0.945 µm² each
-     - 0.945 µm² each
-     - 10.3, 11.2, 10.3 fF
-     - 10.27, 11.20, 10.29 fF
+     - 1.890 µm² each
+     - 1.890 µm² each
+     - 11.4, 12.3, 12.2 fF
+     - 11.40, 12.33, 12.18 fF
    * - e1
-     - 2.520 µm²
-     - 2.520 µm²
-     - 0.26 fF
-     - 0.26 fF
+     - 5.040 µm²
+     - 5.040 µm²
+     - 5.7 fF
+     - 5.68 fF
    * - eq
-     - 4.200 µm²
-     - 4.200 µm²
-     - 16.2 fF
-     - 16.24 fF
+     - 5.880 µm²
+     - 5.880 µm²
+     - 18.6 fF
+     - 18.59 fF
 
 The rule and the extraction count the same junctions on every node. Of the
 20 fF on da, 9.9 fF lie inside ``pair_cc`` (6.0 fF of it to s); da and db
 differ by 0.47 fF because the equaliser's interleaved fingers put their da
 and db lines on adjacent levels (see "Layout"). The pulse generator's nodes
-d1 to d3 and eq carry 10 fF to 16 fF each on inverters whose own gates load
-them with about 2 fF; their wiring sets the equaliser pulse (design review
-L4).
+d1 to d3 and eq carry 11 fF to 19 fF each, more than their inverters' own
+gates; their wiring sets the equaliser pulse (design review L4). e1, the
+node between the NOR's series pull-up devices, runs between its two
+fingers.
 
 The decision time at 1 mV, the sizing's decks against ``signoff``'s
-``decision_time`` row on the extracted cell (``.ci/run`` on the landing
-tree); the first line is the sizing without junctions and wiring against the
-extracted cell before this repair (both at c94ea56):
+``decision_time`` row on the extracted cell (``tclsh sizing/size.tcl`` and
+``.ci/run`` on the landing tree), with the ratio of the two:
 
 .. list-table::
    :header-rows: 1
 
-   * - State
+   * - Netlist
      - tt
      - ss
      - ff
-   * - before: schematic sizing decks, extracted cell
-     - 0.693 ns, 0.989 ns (0.70)
-     - 0.901 ns, 1.271 ns (0.71)
-     - 0.529 ns, 0.759 ns (0.70)
-   * - now: sizing decks with junctions and wiring, extracted cell
-     - 0.605 ns, 0.631 ns (0.96)
-     - 0.832 ns, 0.877 ns (0.95)
-     - 0.442 ns, 0.457 ns (0.97)
+   * - sizing decks with junctions and wiring
+     - 0.605 ns
+     - 0.810 ns
+     - 0.451 ns
+   * - extracted cell
+     - 0.626 ns (0.97)
+     - 0.846 ns (0.96)
+     - 0.459 ns (0.98)
 
 What the per-node model leaves out is mostly coupling between nodes that
-move apart: in one trial at ss a 0.7 fF capacitor between la and lb (the
-extracted coupling) and the outputs' 1.3 fF each brought the sizing's
-0.832 ns to 0.857 ns.
+move apart, such as la and lb (about 0.7 fF), and the outputs' own wiring.
 
 Choice of latch, loads and remedy
 ---------------------------------
@@ -279,7 +283,9 @@ the chosen input pair and bias mirror, in stages, cheapest first:
 #. transients: the recovery at ss, the decision at 1 mV at every corner and
    crossing, and the kickback on floating 2.2 pF plates over six comparisons
    at tt, ss, ff and at ss with 1.5 V;
-#. offset shares at ss from planted threshold shifts.
+#. offset shares at ss from planted threshold shifts, twice: from the
+   preamplifier settled at its operating point, and after a reset of the
+   loop's 0.75 ns window (see "Offset").
 
 The assertions hold at tt, ss and ff. The crossings are reported only.
 
@@ -304,9 +310,9 @@ The assertions hold at tt, ss and ff. The crossings are reported only.
      - ≥ 0 mV
    * - buffer threshold above the common rise of la and lb
      - ≥ 100 mV
-   * - total offset σ from the shares
+   * - total offset σ from the shares, settled and after the window
      - ≤ 2.1 mV
-   * - systematic offset
+   * - systematic offset, settled
      - < 0.5 mV
 
 The kickback limit keeps 0.5 mV of the 2 mV kickback row for the DAC, the
@@ -318,22 +324,20 @@ this run.
 (``make candidates``) evaluates every candidate and fails unless the named
 choice is the first that meets every assertion. A check that
 ``size::comparator_misses`` lists is printed as a listed miss and does not
-stop a candidate, and the run fails if it passes on the chosen one. The
-recovery is listed today: with the pulse generator's wiring in the decks no
-candidate reaches a quarter LSB within the window at ss (see "Recovery and
-cycle time").
+stop a candidate, and the run fails if it passes on the chosen one. Two are
+listed today. The recovery in the decks misses the window at ss, while the
+extracted cell meets it (see "Recovery and cycle time"). The offset total
+after the window is above 2.1 mV for every candidate (see "Offset").
 
-The table below is from ``make candidates`` on the landing tree, 16 minutes
-on four cores, with the junctions and wiring in every deck. The recovery's
-sign and figures were made a check of their own after that run ("recovery
-sign", which a listed miss of the window does not cover); its entries in the
-last column are read from the same run's recovery figures, and the choice is
-unchanged. Every stage ran
+The table below is from ``make candidates`` on the landing tree, 22 minutes
+on eight cores, with the junctions and wiring in every deck. Every stage ran
 for every candidate. Overdrive and margin are the least at tt, ss and ff.
 Recovery is the time to a quarter LSB times the gain after the residue step
 at ss. The decision at 1 mV is the slowest of tt, ss and ff; "wrong or none"
 is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
-1.5 V. Energy is over six comparisons at tt, from vdd including the bias.
+1.5 V. The offset σ is the total of the shares, settled and after the
+window. Energy is over six comparisons at tt, from vdd including the bias.
+The last column names the failed assertions that are not listed.
 
 .. list-table::
    :header-rows: 1
@@ -348,21 +352,23 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - Recovery at ss
      - Decision at 1 mV
      - Kickback, largest
-     - Offset σ
+     - Offset σ, settled
+     - Offset σ, window
      - Energy at tt
      - Fails
    * - ``first``
      - pfet_01v8 4 × 6.3 / 0.5
      - 4 × 3.55 / 0.5
      - no
-     - −166 mV
+     - -166 mV
      - 72 mV
      - 1.16 / 1.12
      - 1.963 ns
      - wrong or none (tt)
-     - 0.18 mV (ss)
-     - 92.65 mV
-     - 4.26 pJ
+     - 0.19 mV (ss)
+     - 95.50 mV
+     - 3.03 mV
+     - 5.24 pJ
      - overdrive, recovery sign, decision, offset, systematic
    * - ``short``
      - pfet_01v8 4 × 1 / 0.15
@@ -371,11 +377,12 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 214 mV
      - 68 mV
      - 3.23 / 3.29
-     - 1.289 ns
-     - 0.836 ns (ss)
+     - 1.281 ns
+     - 0.868 ns (ss)
      - 0.14 mV (ss, 1.5 V)
-     - 4.33 mV
-     - 5.47 pJ
+     - 4.29 mV
+     - 4.34 mV
+     - 6.62 pJ
      - recovery sign, offset
    * - ``lvt``
      - pfet_01v8_lvt 4 × 2 / 0.5
@@ -385,11 +392,12 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 72 mV
      - 1.16 / 1.12
      - 1.597 ns
-     - 1.096 ns (ss)
+     - 1.160 ns (ss)
      - 0.23 mV (ff)
-     - 6.12 mV
-     - 5.70 pJ
-     - recovery sign, offset
+     - 7.75 mV
+     - 5.45 mV
+     - 6.83 pJ
+     - recovery sign, offset, systematic
    * - ``long``
      - pfet_01v8_lvt 4 × 1 / 1
      - 4 × 1.25 / 2
@@ -397,12 +405,13 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 660 mV
      - 68 mV
      - 3.53 / 3.54
-     - 2.288 ns
-     - 1.472 ns (ss)
-     - 0.42 mV (ss, 1.5 V)
-     - 4.67 mV
-     - 5.32 pJ
-     - recovery sign, offset, systematic
+     - 2.269 ns
+     - 1.596 ns (ss)
+     - 0.43 mV (ss, 1.5 V)
+     - 102.09 mV
+     - 4.06 mV
+     - 6.21 pJ
+     - recovery sign, decision, offset, systematic
    * - ``equalised``
      - pfet_01v8_lvt 4 × 1 / 1
      - 4 × 1.25 / 2
@@ -410,12 +419,13 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 660 mV
      - 68 mV
      - 3.53 / 3.54
-     - 0.784 ns
-     - 1.472 ns (ss)
-     - 0.48 mV (ss, 1.5 V)
-     - 84.71 mV
-     - 5.50 pJ
-     - cycles, offset, systematic
+     - 0.867 ns
+     - 1.596 ns (ss)
+     - 0.43 mV (ss, 1.5 V)
+     - 102.10 mV
+     - 3.11 mV
+     - 6.34 pJ
+     - cycles, decision, offset, systematic
    * - ``wide``
      - pfet_01v8_lvt 4 × 1 / 1
      - 4 × 2 / 2
@@ -423,12 +433,13 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 599 mV
      - 70 mV
      - 2.74 / 2.74
-     - 1.963 ns
-     - 1.640 ns (ss)
+     - 1.989 ns
+     - 1.800 ns (ss)
      - 0.27 mV (ss)
-     - 102.10 mV
-     - 5.16 pJ
-     - recovery sign, decision, offset, systematic
+     - 0.00 mV
+     - 3.40 mV
+     - 6.19 pJ
+     - recovery sign, decision, systematic
    * - ``matched``
      - pfet_01v8_lvt 4 × 2 / 1, cross pair 6 µm
      - 4 × 1.25 / 2
@@ -436,11 +447,12 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 590 mV
      - 68 mV
      - 3.53 / 3.54
-     - 0.942 ns
-     - 1.276 ns (ss)
-     - 0.85 mV (ss, 1.5 V)
-     - 13.96 mV
-     - 6.19 pJ
+     - 1.106 ns
+     - 1.323 ns (ss)
+     - 0.78 mV (ss, 1.5 V)
+     - 20.83 mV
+     - 2.58 mV
+     - 7.25 pJ
      - cycles, offset, systematic
    * - ``gain``
      - pfet_01v8_lvt 4 × 2 / 1, cross pair 6 µm
@@ -449,12 +461,13 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 620 mV
      - 67 mV
      - 3.96 / 3.85
-     - 0.872 ns
-     - 1.222 ns (ss)
-     - 1.59 mV (ss, 1.5 V)
-     - 2.25 mV
-     - 6.28 pJ
-     - offset, systematic
+     - 0.775 ns
+     - 1.261 ns (ss)
+     - 1.47 mV (ss, 1.5 V)
+     - 10.46 mV
+     - 2.72 mV
+     - 7.37 pJ
+     - cycles, offset, systematic
    * - ``large``
      - pfet_01v8_lvt 4 × 3 / 1, cross pair 8 µm
      - 4 × 1 / 2
@@ -462,12 +475,13 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 592 mV
      - 67 mV
      - 3.96 / 3.85
-     - 0.957 ns
-     - 1.189 ns (ss)
-     - 2.17 mV (ss, 1.5 V)
-     - 2.46 mV
-     - 6.68 pJ
-     - reset room, offset, systematic
+     - 0.920 ns
+     - 1.208 ns (ss)
+     - 2.03 mV (ss, 1.5 V)
+     - 1.80 mV
+     - 2.77 mV
+     - 7.77 pJ
+     - reset room, systematic
    * - ``narrow``
      - pfet_01v8_lvt 4 × 3 / 0.5, cross pair 6 µm
      - 4 × 1.25 / 2
@@ -475,40 +489,57 @@ is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
      - 605 mV
      - 68 mV
      - 3.53 / 3.54
-     - 0.775 ns
-     - 0.850 ns (ss)
-     - 0.93 mV (ss, 1.5 V)
-     - 2.14 mV
-     - 6.46 pJ
+     - 0.770 ns
+     - 0.847 ns (ss)
+     - 0.91 mV (ss, 1.5 V)
+     - 2.12 mV
+     - 2.81 mV
+     - 7.61 pJ
      - offset
-   * - ``fast`` (chosen)
+   * - ``window`` (chosen)
+     - pfet_01v8_lvt 4 × 4 / 0.5, cross pair 12 µm, latch tail 2 × 6 µm
+     - 4 × 1.25 / 2
+     - yes
+     - 599 mV
+     - 68 mV
+     - 3.53 / 3.54
+     - 0.867 ns
+     - 0.810 ns (ss)
+     - 1.28 mV (ss, 1.5 V)
+     - 1.92 mV
+     - 2.53 mV
+     - 8.31 pJ
+     - none
+   * - ``fast``
      - pfet_01v8_lvt 4 × 4 / 0.5, cross pair 6 µm
      - 4 × 1.25 / 2
      - yes
      - 588 mV
      - 68 mV
      - 3.53 / 3.54
-     - 0.825 ns
-     - 0.832 ns (ss)
-     - 1.24 mV (ss, 1.5 V)
-     - 2.04 mV
-     - 6.66 pJ
+     - 0.829 ns
+     - 0.824 ns (ss)
+     - 1.19 mV (ss, 1.5 V)
+     - 2.02 mV
+     - 2.74 mV
+     - 7.81 pJ
      - none
 
 The first candidate is the plan's first estimate (finding C1): the latch
 input pair never turns on. The short pfet_01v8 pair and the lvt pairs
-without the equaliser fail the offset budget through their loads or their
-latch (findings C2 and K1). The candidates with 1 µm latch input devices
-(``long`` to ``large``) decide in 1.19 ns to 1.64 ns at ss with the wiring,
-so six cycles take more than 12 ns or their offset figures fall apart: with
-the equaliser pulse sized for the new chain their bisections read decisions
-that still carry the previous one, which the systematic offsets of −30 mV to
-+18 mV show. Halving the latch input length at the same gate area
-(``fast``, 4 × 4 / 0.5 µm against 4 × 2 / 1 µm) makes the decision at 1 mV
-0.832 ns at ss in the sizing with 2.04 mV of offset σ; the narrower
-``narrow`` (4 × 3 / 0.5 µm) decides in 0.850 ns but misses the offset budget
-by 0.04 mV. The candidate chosen before this repair, ``matched``, decides in
-1.28 ns at ss with the wiring, and its six cycles take 12.51 ns.
+without the equaliser fail the recovery's sign and the offset budget
+(findings C2 and K1). The candidates with 1 µm latch input devices
+(``long`` to ``large``) decide in 1.21 ns to 1.80 ns at ss with the wiring,
+so they miss the decision assertion or six cycles take more than 12 ns, and
+their systematic offsets show bisections that read decisions still carrying
+the previous one. ``narrow`` (4 × 3 / 0.5 µm) misses the settled offset
+budget. ``fast`` and ``window`` share the 4 × 4 / 0.5 µm latch input pair
+and meet every assertion that is not listed. ``window`` comes first in the
+list because of the offset after the window, 2.53 mV against 2.74 mV: its
+PMOS cross pair of 12 µm against 6 µm has the smaller threshold spread, and
+its wider latch tail makes up for the cross pair's load, so it decides at
+1 mV in 0.810 ns at ss against 0.824 ns, for 0.50 pJ more over six
+comparisons.
 
 Headroom
 --------
@@ -538,14 +569,14 @@ decided, inputs at 0.9 V). The crossings are reported, not asserted.
      - 68 mV
      - 172 mV
      - 496 mV
-     - 785 mV
+     - 790 mV
      - 0.500 V
      - 3.54
    * - ff, −40 °C, 1.98 V
      - 81 mV
      - 642 mV
      - 936 mV
-     - 588 mV
+     - 599 mV
      - 0.879 V
      - 3.31
    * - ss, −40 °C, 1.62 V
@@ -559,20 +590,20 @@ decided, inputs at 0.9 V). The crossings are reported, not asserted.
      - 78 mV
      - 336 mV
      - 576 mV
-     - 591 mV
+     - 593 mV
      - 0.571 V
      - 3.22
    * - ff, 125 °C, 1.62 V
      - 102 mV
      - 192 mV
      - 547 mV
-     - 909 mV
+     - 919 mV
      - 0.548 V
      - 3.44
 
 The tail has 47 mV at ss, −40 °C, 3 mV short of the rule that holds at the
 three specification corners. During the six comparisons of the kickback run
-the lowest preamplifier output stays 288 mV (tt), 46 mV (ss) and 504 mV (ff)
+the lowest preamplifier output stays 281 mV (tt), 41 mV (ss) and 493 mV (ff)
 above the tail node plus the input pair's Vdsat (finding K2).
 
 Recovery and cycle time
@@ -590,59 +621,48 @@ second decision starts at the end of the 0.75 ns window.
      - Zero crossing
      - Quarter LSB
      - Decision after the window
-   * - sizing decks with junctions and wiring (candidate ``fast``)
-     - 4.13 ns to 4.48 ns
-     - 0.430 ns
-     - 0.825 ns
-     - 0.727 ns
+   * - sizing decks with junctions and wiring (candidate ``window``)
+     - 4.11 ns to 4.34 ns
+     - 0.480 ns
+     - 0.867 ns
+     - 0.713 ns
    * - extracted cell
-     - 4.15 ns to 4.57 ns
-     - 0.412 ns
-     - 0.856 ns
-     - 0.759 ns
-   * - extracted cell before this repair (7b4150e)
-     - 4.16 ns to 5.27 ns
-     - 
-     - 1.513 ns
-     - 1.140 ns
+     - 4.11 ns to 4.39 ns
+     - 0.336 ns
+     - 0.750 ns
+     - 0.721 ns
    * - schematic, no wiring
-     - 4.08 ns to 4.18 ns
-     - 
-     - 1.465 ns
+     - 4.07 ns to 4.17 ns
+     - 0.944 ns
+     - 1.197 ns
      - wrong sign
 
 The pulse is eq above half the supply; the other times count from the step
 at 4.05 ns. The crossing, quarter-LSB and decision figures of the first two
 lines are those of ``tclsh sizing/size.tcl`` and ``tclsh sizing/wiring.tcl``
-on the landing tree; the pulses, and the other lines, come from the same
-deck with two measures of eq added, run once outside the flow on the
-netlists named.
+on the landing tree; the pulses, and the last line, come from the same deck
+with two measures of eq added, run once outside the flow on the netlists
+named.
 
-The recovery misses the 0.75 ns window at ss, a listed miss of both the
-sizing (``size::comparator_misses``) and ``sizing/wiring.tcl``. Before this
-repair the extracted cell's pulse generator, sized without its wiring, held
-the equaliser on for 1.1 ns, past the window's end, and the decision that
-followed came 1.14 ns after it. Its nodes d1 to d3 and eq carry 10 fF to
-16 fF of wiring each, from the risers and lines that join the logic's n
-and p rows, against about 2 fF of gate load, so the chain now has
-0.15 µm devices (1.5 / 0.75 µm) and the NOR a 2 µm pull-down, which give
-a 0.42 ns pulse on the extracted cell. That sizing needs the wiring: on the
-schematic the pulse lasts 0.09 ns and the decision after a full-scale step
-takes the wrong sign at tt, ss and ff. With the chain resized, the extracted
-cell reaches the quarter LSB in 0.84 ns to 0.86 ns at best; with all the
-wiring of d1 to d3 and eq taken out of the extracted netlist it still needs
-0.80 ns, because of the wiring on da and db, 3.5 fF of it between them.
-Shorter pulses leave the old input in the preamplifier, and a wider
-equaliser (2.4 µm or 3.2 µm fingers) changed nothing. The pulse generator's
-layout, with its inverters' n and p devices joined locally instead of over
-20 µm risers, is what remains (design review L4).
+The extracted cell reaches a quarter LSB at the end of the window at ss,
+with 1 ps to spare, and ``sizing/wiring.tcl`` asserts it. The sizing's decks
+reach it 0.12 ns later, and the sizing lists that as a miss: their wiring is
+one capacitance to vss per node, and the couplings between da, db and the
+pulse generator's nodes are left out. The pulse generator's nodes d1 to d3
+and eq carry 11 fF to 19 fF of wiring each, from the risers and lines that
+join the logic's n and p rows, so the pulse is sized with that wiring: on
+the schematic it lasts 0.09 ns at ss, and the decision after a full-scale
+step takes the wrong sign. In trials on the extracted cell, a shorter pulse
+or a NOR of two thirds the width left the old input in the preamplifier and
+decided with the wrong sign at tt. The pulse generator's layout, with its
+inverters' n and p devices joined locally instead of over 20 µm risers, is
+what remains (design review L4).
 
 At tt, which the sizing reports and does not assert, the sizing decks make
-the wrong decision after the full-scale step (the pulse lasts 0.25 ns) and
-the extracted cell decides right but reaches the quarter LSB only after
-1.02 ns.
+the wrong decision after the full-scale step, and the extracted cell decides
+right and reaches the quarter LSB after 1.11 ns.
 
-Six cycles take 6 × (0.727 + 0.24 + 0.75) = 10.3 ns at ss in the sizing,
+Six cycles take 6 × (0.713 + 0.24 + 0.75) = 10.2 ns at ss in the sizing,
 inside the 12 ns of the assertion.
 
 Kickback
@@ -659,16 +679,16 @@ largest deviation of either plate from its sampled value.
      - Sizing decks
      - Extracted cell
    * - tt
-     - 0.65 mV
-     - 0.85 mV
+     - 0.67 mV
+     - 0.98 mV
    * - ss
-     - 0.80 mV
-     - 0.99 mV
+     - 0.81 mV
+     - 1.11 mV
    * - ff
-     - 0.70 mV
-     - 0.94 mV
+     - 0.75 mV
+     - 1.10 mV
    * - ss at 1.5 V
-     - 1.24 mV
+     - 1.28 mV
      -
 
 The sizing decks' figures are from ``tclsh sizing/size.tcl``, the extracted
@@ -677,8 +697,8 @@ on the landing tree. The sizing holds 0.5 mV of the 2 mV row for the DAC and
 wiring, so the assertion is 1.5 mV at tt, ss and ff, and it holds on the
 extracted cell. The 1.5 V figure is reported for the stretch supply.
 
-The figure was checked once by a second method at ss, at the sizes chosen
-before this repair (candidate ``matched``, without junctions and wiring):
+The figure was checked once by a second method at ss, at the sizes of commit
+f4cabb1 (candidate ``matched``, without junctions and wiring):
 with both inputs held by voltage sources instead of floating plates, the largest excursion of the
 charge drawn from either source over the same six comparisons, divided by
 2.2 pF, is 0.964 mV against 0.942 mV on the floating plate (a run of the
@@ -698,7 +718,10 @@ corner and mismatch shift, and ``alter`` replaces it, so the shift is added
 to the value read back from the instance. The σ of each group is
 √2·A·f/√(W·L·m) with the kit's A (3.356 mV·µm for nfet_01v8, 5.856 mV·µm for
 pfet_01v8, 10.89 mV·µm for pfet_01v8_lvt) and, for nfet_01v8, the kit's
-geometry factor f.
+geometry factor f. The bisection runs twice. Settled, it reads one decision
+from the preamplifier's operating point; after the window, it reads the
+second of two decisions, with clkc low for the loop's 0.75 ns in between, as
+the offset bench clocks the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -706,51 +729,76 @@ geometry factor f.
    * - Contributor
      - Devices, each side
      - σ(ΔVth)
-     - Sensitivity
-     - Share
+     - Sensitivity, settled
+     - Share, settled
+     - Sensitivity, window
+     - Share, window
    * - input pair
      - 8 × 5.35 / 0.35 nfet_01v8
      - 1.498 mV
      - 0.996
      - 1.492 mV
+     - 0.995
+     - 1.490 mV
    * - loads
      - 4 × 1.25 / 2 nfet_01v8
      - 1.822 mV
-     - 0.226
-     - 0.411 mV
+     - 0.223
+     - 0.406 mV
+     - 0.268
+     - 0.489 mV
    * - latch input pair
      - 4 × 4 / 0.5 pfet_01v8_lvt
      - 5.445 mV
-     - 0.180
-     - 0.981 mV
+     - 0.173
+     - 0.941 mV
+     - 0.303
+     - 1.651 mV
    * - PMOS cross pair
-     - 6 / 0.15 pfet_01v8
-     - 8.730 mV
-     - 0.101
-     - 0.882 mV
+     - 12 / 0.15 pfet_01v8
+     - 6.173 mV
+     - 0.097
+     - 0.597 mV
+     - 0.167
+     - 1.031 mV
    * - NMOS cross pair
      - 2 / 0.15 nfet_01v8
      - 15.851 mV
-     - 0.012
-     - 0.186 mV
+     - 0.013
+     - 0.209 mV
+     - 0.023
+     - 0.372 mV
    * - total
      -
      -
      -
-     - 2.043 mV
+     - 1.918 mV
+     -
+     - 2.527 mV
 
-The systematic offset in the sizing's decks is −0.007 mV. At the sizes
-chosen before this repair (candidate ``matched``), a 40-sample Monte Carlo
-of the whole comparator at ss on the schematic (``signoff sim
-signoff/sar_backend.toml offset --corner ss --schematic --samples 40``, the
-offset bench on each sample) gave σ 2.14 mV and a mean of −0.01 mV, 4 %
-above the shares' total then, and σ 2.21 mV at 1.5 V.
+The systematic offset in the sizing's decks is −0.007 mV settled and
++0.007 mV after the window.
+
+After the window the latch's shares are about 1.7 times the settled ones,
+because the preamplifier has not settled when clkc rises. At ss the latch
+reset and the equaliser pulse take the first 0.36 ns of the window, and the
+preamplifier's time constant is about 0.5 ns, so with +1 mV held at the
+input and a decision in every cycle, db − da is 1.69 mV just before clkc
+rises on the extracted cell, against 3.54 mV at the operating point (a deck
+that reads it in the third cycle, run once outside the flow on the landing
+tree). The latch input pair and the PMOS cross pair then reach the input
+divided by about half the gain. The shares after the window are above the
+2.1 mV target of the budget, a listed miss of the sizing; the offset row
+itself is met (see "Sign-off figures").
+
+The total after the window was compared with the offset bench on the
+extracted cell over 120 mismatch seeds at ss (seeds 1 to 120 with
+``tclsh benches/run.tcl``, the first 40 of them the row's): σ 2.48 mV and a
+mean of +0.19 mV, 2 % below the shares' 2.53 mV.
 
 The latch shares are far below their gm-ratio referral: a 10 mV shift of one
-latch input device moves the input-referred offset by 1.80 mV, although the
-preamplifier gain is 3.5. The shorter latch input devices raise that
-sensitivity from 0.164 to 0.180 and the PMOS cross pair's from 0.092 to
-0.101, while the NMOS cross pair's falls from 0.041 to 0.012.
+latch input device moves the input-referred offset by 1.73 mV settled,
+although the preamplifier gain is 3.5.
 
 Buffer threshold
 ----------------
@@ -768,17 +816,17 @@ lower of la and lb during the six comparisons of the kickback run, both from
      - Threshold
      - Room
    * - tt
-     - 0.748 V
+     - 0.779 V
      - 0.928 V
-     - 180 mV
+     - 149 mV
    * - ss
-     - 0.725 V
+     - 0.758 V
      - 0.910 V
-     - 186 mV
+     - 152 mV
    * - ff
-     - 0.790 V
+     - 0.821 V
      - 0.979 V
-     - 189 mV
+     - 158 mV
 
 The sizing asserts at least 100 mV of room at the three corners (finding S4).
 
@@ -795,8 +843,8 @@ the same sweep's subthreshold slope. For the chosen sizes it gives a gain of
 gate, the load's gate to source and the pair's overlap, 116 fF) over gms
 gives τ = 0.378 ns, so the quarter-LSB settling after the zero crossing takes
 τ·ln 2 = 0.262 ns against 0.291 ns simulated at tt in the decks with
-junctions and wiring (0.232 ns in the decks without them, at the sizes
-before this repair). The hand capacitance counts neither the junctions nor
+junctions and wiring (0.232 ns in the decks without them, at the sizes of
+commit f4cabb1). The hand capacitance counts neither the junctions nor
 the wiring, about 32 fF on da. ``tests/comparator.test`` (``comparator-32``
 and ``comparator-33``) holds both within 15 %.
 
@@ -804,7 +852,7 @@ The operating-point deck also runs an AC analysis with the latch in reset,
 as in the settling window. It gives the same gain (3.53 at tt, 3.54 at ss,
 3.31 at ff) and a bandwidth of 414 MHz at tt, 313 MHz at ss and 534 MHz at
 ff with the junctions and wiring (618 MHz, 474 MHz and 784 MHz without them,
-before this repair), a time constant of 0.38 ns at tt. The latch input pair
+at the sizes of commit f4cabb1), a time constant of 0.38 ns at tt. The latch input pair
 is off in reset, while the hand capacitance counts its gate as in
 saturation; the junctions and wiring make up for about that difference.
 
@@ -818,32 +866,32 @@ cycles and reads the second decision. It then ramps the input by 0.1 mV per cycl
 from 0.5 mV below that point to 0.5 mV above and back (21 cycles in one
 transient, after one cycle that is not read). The offset is the mean of the
 upward and downward switching points. The search leaves the threshold within
-0.2 mV of its result, and in 40 samples at ss at each of 1.62 V and 1.5 V
-every switching point fell within 0.4 mV of it, so the ramp has 0.1 mV to
-spare at both ends.
+0.2 mV of its result, and in the 40 samples at ss at each of 1.62 V and
+1.5 V of the run under "Sign-off figures" every switching point fell within
+0.3 mV of it, so the ramp has 0.2 mV to spare at both ends.
 
 The first decision after the operating point and every later one, which
-follows an equaliser pulse, have different thresholds on the extracted cell.
-In one sample at ss the preamplifier's differential output 2 ns after the
-pulse was 7.2 mV against 10.4 mV at the operating point for the same input,
-about 1.2 mV input-referred, and at 1.5 V the gap exceeded 1 mV in five of
-40 samples when the bisection read the first decision. Both the search and
-the ramp therefore read decisions that follow a pulse. A search that ran off
-an end of the range prints that end (±100 mV), and a ramp without both
-switching points prints 999 mV, so the row fails instead of the run being
-void.
+follows the latch reset and an equaliser pulse, have different thresholds,
+because after the window the preamplifier has not settled (see "Offset").
+Both the search and the ramp therefore read decisions that follow a window.
+clkc is low for 0.75 ns between its 50 % points, the window of the SAR
+model, because the block resets the comparator for that window before every
+decision. It is high for 1.96 ns, because near the threshold a decision at
+1.5 V takes up to 1.8 ns. Each reading is 40 ps before clkc falls. A search
+that ran off an end of the range prints that end (±100 mV), and a ramp
+without both switching points prints 999 mV, so the row fails instead of the
+run being void.
 
-``benches/threshold_shift.sp`` measures that difference. With ±2 mV at the
-input and clkc low for 6 ns from the operating point, it reads the
-preamplifier's differential output just before the first rise and again
-just before the second, 2 ns after the reset that starts with the equaliser
-pulse. The first readings of the two polarities give the gain, and each
-polarity's shift is its change between the readings over that gain, the
-threshold shift of the second decision referred to the input. On the
+``benches/threshold_shift.sp`` measures a memory of the previous decision.
+With ±2 mV at the input and clkc low for 6 ns from the operating point, it
+reads the preamplifier's differential output just before the first rise and
+again just before the second, 2 ns after the reset that starts with the
+equaliser pulse. The first readings of the two polarities give the gain, and
+each polarity's shift is its change between the readings over that gain,
+the threshold shift of the second decision referred to the input. On the
 extracted cell (``tclsh benches/run.tcl -netlist build/extracted/comparator.spice
 benches/threshold_shift.sp``, nominal and mismatch seeds 1 to 3, on the
-landing tree) against the same runs on the extraction before this repair
-(7b4150e):
+landing tree):
 
 .. list-table::
    :header-rows: 1
@@ -851,38 +899,27 @@ landing tree) against the same runs on the extraction before this repair
    * - Corner
      - Sample
      - Shift after +2 mV, −2 mV
-     - Before this repair
    * - tt
      - nominal
-     - +0.089 mV, −0.068 mV
-     - +0.175 mV, −0.169 mV
+     - +0.075 mV, −0.056 mV
    * -
      - seeds 1, 2, 3
-     - +0.126, +0.039, +0.118 mV; −0.036, −0.128, −0.042 mV
-     - +0.243, +0.138, +0.269 mV; −0.102, −0.184, −0.078 mV
+     - +0.017, +0.004, −0.012 mV; −0.106, −0.123, −0.150 mV
    * - ss
      - nominal
-     - +0.232 mV, −0.182 mV
-     - +0.536 mV, −0.527 mV
+     - +0.191 mV, −0.144 mV
    * -
      - seeds 1, 2, 3
-     - +0.327, +0.084, +0.290 mV; −0.094, −0.341, −0.124 mV
-     - +0.708, +0.375, +0.851 mV; −0.375, −0.632, −0.228 mV
+     - +0.036, −0.006, −0.033 mV; −0.292, −0.338, −0.376 mV
 
-The shift follows the first decision's sign, a memory of its kickback that
-the 2 ns reset does not quite clear; it is at most 0.34 mV now against
-0.85 mV before, in these samples. The gain the bench derives is −3.526 at tt
-and −3.539 at ss nominal, the sizing's operating-point gain of 3.53 and 3.54
+In the nominal sample the shift follows the first decision's sign, a memory
+of its kickback that the 2 ns reset does not quite clear; it is at most
+0.38 mV in these samples. The gain the bench derives is −3.526 at tt and
+−3.539 at ss nominal, the sizing's operating-point gain of 3.53 and 3.54
 with the output's sign. ``tests/benches.test`` (``shift-1`` to ``shift-3``)
 holds the gain on the schematic within 0.05 of the sizing's, reads back
 1 mV added to inp after the first reading as a −1 mV shift on both
 polarities, and fails a netlist without da and db.
-
-clkc is low for 0.75 ns between its 50 % points, the window of the SAR
-model, because the threshold depends on how long the reset lasts and the
-block resets the comparator for that window before every decision. It is
-high for 1.96 ns, because near the threshold a decision at 1.5 V takes up to
-1.8 ns. Each reading is 40 ps before clkc falls.
 
 ``benches/decision.sp`` prints ``tdec_outp_ns``, ``tdec_outn_ns`` and their
 larger value ``tdec_ns``. It runs +1 mV and −1 mV at the 0.9 V common mode
@@ -902,9 +939,10 @@ Layout
 ------
 
 ``layout/comparator.tcl`` draws the cell from ``build/sizes.tcl``
-(46.6 µm by 67.7 µm). From the bottom, the ``mirror_p`` instance and the tail
+(46.6 µm by 74.3 µm). From the bottom, the ``mirror_p`` instance and the tail
 row (bias diode at its right end), the ``pair_cc`` instance with the
-equaliser logic beside it in its own n-well ring, the loads and the
+equaliser logic beside it in its own n-well ring (the NOR's pull-up as two
+fingers of 6 µm about a shared eq column), the loads and the
 equaliser, and on top the latch. Everything sits inside one substrate ring
 on vss. The ports are labelled on metal3 at the cell's edge: inp, inn, ibias
 and clkc at the bottom, outp and outn at the top, and vdd and vss on rings.
@@ -915,8 +953,8 @@ diffusion (2.0 µm², against 3.36 µm² as one 8 µm finger) and the row is
 1.6 µm tall instead of 8 µm, which shortens the da and db risers to the
 latch by 6.4 µm. Its da and db lines overlap and so cannot share a level as
 every other mirrored pair does: da runs on the level next to the diffusion
-and db on the one below, and the extraction gives da 20.03 fF and db
-20.50 fF of wiring.
+and db on the one below, and the extraction gives da 20.27 fF and db
+20.74 fF of wiring.
 
 The latch block is drawn once for the A half and mirrored about the cell's
 vertical axis onto the B half, net for net. Its input row holds the A device
@@ -943,16 +981,10 @@ B right with equal wiring.
 An earlier version of the layout passed DRC and LVS but had an extracted
 offset of +15 mV at ss and a decision time of 2.1 ns, from unequal wiring and
 junction capacitance on xa and xb (the lt diffusion of an ABBA input row put
-xa at both row ends) and long latch nets. The mirrored block brought the
-decision to 1.27 ns at ss on the capacitance-only netlist with the 4 × 2 /
-1 µm latch input pair of candidate ``matched``; most of it was a fixed
-delay (0.80 ns at 300 mV), through the 1 µm input devices charging xa and
-xb. With the 4 × 4 / 0.5 µm pair of candidate ``fast``, the extracted cell at
-ss decides in 0.584 ns at 300 mV, 0.690 ns at 18.75 mV, 0.738 ns at 9 mV and
-0.877 ns at 1 mV (a deck that times each latch node, run once outside the
-flow on the landing tree), against 0.80, 1.03, 1.10 and 1.27 ns before. The regeneration
-time constant is about 63 ps (80 ps before). The aim of 1.0 ns at 1 mV at ss
-is met with 0.12 ns to spare.
+xa at both row ends) and long latch nets, which the mirrored block removed.
+The extracted cell at ss decides in 0.528 ns at 300 mV, 0.651 ns at
+18.75 mV, 0.699 ns at 9 mV and 0.846 ns at 1 mV (the decision bench with
+its overdrive changed, run once outside the flow on the landing tree).
 
 ``make check-layout`` finds the 20 dummies and 5 rings that
 ``comparator::plan`` lists, including those of the two instances and the
@@ -964,41 +996,40 @@ In the block
 ------------
 
 ``make loop`` runs the conversion bench on the extracted cdac and comparator
-(the back-end chapter). At ss with res and cap high, each carry frame's six
-decision instants from the frame's start, before this repair (run
-20261221-122118 at f4cabb1, candidate ``matched``) and after it (run
-20261221-164307 on the landing tree, ``make loop LOOP="-jobs 4"``, candidate
-``fast``), with the cdac in form ``c`` (every net merged):
+(the back-end chapter). The figures below are from ``make loop
+LOOP="-jobs 5"`` on a clone of commit 60d315e (run 20261222-191734). At ss
+with res and cap high and the cdac in form ``c`` (every net merged), each
+carry frame's six decision instants from the frame's start:
 
 .. list-table::
    :header-rows: 1
 
    * - Input, code
-     - Decisions before (ns)
-     - Decisions after (ns)
+     - Decisions (ns)
+     - Code read
    * - 15 after 63
-     - 0.98, 3.21, 5.11, 7.06, 9.05, 11.11 (reads 16)
-     - 0.76, 2.57, 4.18, 5.81, 7.48, 9.18 (reads 16)
+     - 0.71, 2.60, 4.15, 5.74, 7.36, 9.01
+     - 15
    * - 16 after 63
-     - 0.98, 3.04, 4.94, 6.92, 8.97, 11.29 (reads 17)
-     - 0.76, 2.45, 4.06, 5.71, 7.42, 9.29 (reads 17)
+     - 0.71, 2.38, 3.95, 5.54, 7.22, 9.01
+     - 17
    * - 31 after 63
-     - 1.48, 3.33, 5.23, 7.18, 9.20, 11.25
-     - 1.08, 2.69, 4.30, 5.93, 7.60, 9.31
+     - 1.07, 2.62, 4.19, 5.78, 7.39, 9.07
+     - 31
    * - 32 after 0
-     - 1.48, 3.33, 5.22, 7.18, 9.19, 11.25
-     - 1.10, 2.71, 4.32, 5.95, 7.62, 9.33
+     - 1.11, 2.66, 4.23, 5.82, 7.43, 9.11
+     - 32
    * - 47 after 0
-     - 0.98, 3.03, 4.93, 6.90, 8.96, 11.25 (reads 46)
-     - 0.76, 2.45, 4.06, 5.71, 7.42, 9.27 (reads 46)
+     - 0.71, 2.38, 3.95, 5.54, 7.22, 9.01
+     - 46
    * - 48 after 0
-     - 0.98, 3.19, 5.09, 7.04, 9.04, 11.09 (reads 47)
-     - 0.76, 2.57, 4.18, 5.81, 7.48, 9.19 (reads 47)
+     - 0.71, 2.60, 4.15, 5.74, 7.35, 9.01
+     - 48
 
-A cycle (decision, logic and window) takes 1.61 ns to 1.87 ns after the
-repair against 1.85 ns to 2.32 ns before, and the carry frames end 1.9 ns to
-2.0 ns earlier. The codes that read one code out are the same: their cause
-is the cdac's (design review L2, B1), which its repair takes up.
+A cycle (decision, logic and window) takes 1.55 ns to 1.90 ns. The codes 16
+and 47 read one code out; their first residue holds 5.8 mV of the code 63
+frame, and the conversion gain is 2.8 % high, which are the cdac's (design
+review L2, B1).
 
 ``conv_ns`` is the larger of the slowest frame and the stalled frame, whose
 input sits at a threshold:
@@ -1008,56 +1039,63 @@ input sits at a threshold:
 
    * - Corner
      - Form
-     - Before: wrong codes, ``conv_ns``
-     - After: wrong codes, ``conv_ns``
+     - Wrong codes
+     - ``conv_ns``
    * - tt
      - ``c``
-     - none, 12.06 ns
-     - none, 10.42 ns
+     - none
+     - 10.47 ns
    * -
      - ``rc``
-     - none, 12.18 ns
-     - 16, 47, 10.54 ns
+     - 16, 47
+     - 10.13 ns
    * -
      - ``rc_refs_merged``
-     - none, 12.50 ns
-     - none, 10.70 ns
+     - none
+     - 10.59 ns
    * - ss
      - ``c``
-     - 15, 16, 47, 48, 13.64 ns
-     - 15, 16, 47, 48, 11.98 ns
+     - 16, 47
+     - 11.37 ns
    * -
      - ``rc``
-     - all six, 13.58 ns
-     - 16, 31, 32, 47, 11.12 ns
+     - 16, 31, 32, 47
+     - 10.93 ns
    * -
      - ``rc_refs_merged``
-     - all six, 13.32 ns
-     - all six, 11.41 ns
+     - 16, 31, 32, 47
+     - 11.01 ns
+   * - ff
+     - ``c``
+     - none
+     - 9.26 ns
+   * -
+     - ``rc``
+     - none
+     - 9.43 ns
+   * -
+     - ``rc_refs_merged``
+     - none
+     - 9.26 ns
 
-``conv_ns`` now meets 12 ns at tt and ss in every form, by 0.02 ns at ss in
-``c``. At tt in ``rc``, codes 16 after 63 and 47 after 0 read one code out
-with a residue of 8.1 mV at the second decision; they are right in the forms
-without the reference resistance, so it is the reference wiring's settling
-(design review L1). The comparator before its repair held its equaliser
-past the window's end and decided later, on a residue further settled. Both
-are listed misses of ``make loop``.
+``conv_ns`` meets 12 ns at every corner and in every form, by 0.63 ns at ss
+in ``c``. At tt in ``rc``, codes 16 after 63 and 47 after 0 read one code
+out with a residue of 8.1 mV on the right side at the second decision; they
+are right in the forms without the reference resistance, so it is the
+reference wiring's settling (design review L1). All wrong codes are listed
+misses of ``make loop``.
+
+The energy of a conversion at tt in ``c`` is 15.99 pJ, 13.59 pJ of it from
+vdd.
 
 Sign-off figures
 ----------------
 
-The figures below are from ``signoff run signoff/sar_backend.toml`` on the
-landing tree, on six cores; ``.ci/run`` on a fresh clone of commit 65519b2
-gave the same ``values.csv``. The comparator is extracted with
-capacitance only (``parasitics = "c"``). With resistance the extracted cell
-holds 3,003 resistors, and one offset sample at ss (mismatch seed 1,
-``tclsh benches/run.tcl`` on one core) takes 194 s against 18.7 s with
-capacitance only (19.8 s on the extraction before this repair), so the 120
-samples of the two offset rows and the ``half_input_w`` fault would take
-hours on two cores, and CI keeps ``c``. On that sample the rc netlist gives
-an offset of −2.098 mV, the same as with capacitance only, and a decision
-time at ss of 0.970 ns against 0.877 ns (before this repair 1.36 ns against
-1.27 ns).
+The figures below are from ``.ci/run`` on a fresh clone of commit 60d315e
+(``signoff run signoff/sar_backend.toml`` with CI=true, an empty HOME and two
+cores). The comparator is extracted with capacitance only
+(``parasitics = "c"``); the offset bench resets it for the loop's 0.75 ns
+window (see "Benches").
 
 .. list-table::
    :header-rows: 1
@@ -1068,33 +1106,47 @@ time at ss of 0.970 ns against 0.877 ns (before this repair 1.36 ns against
      - Limit
    * - ``offset``, 40 samples
      - ss
-     - mean +0.11 mV, σ 2.10 mV, mean − 3σ −6.19 mV, mean + 3σ +6.40 mV
+     - mean +0.41 mV, σ 2.76 mV, mean − 3σ −7.87 mV, mean + 3σ +8.69 mV
      - within ±9 mV
    * - ``decision_time`` (outp, outn)
      - tt
-     - 0.631 ns, 0.624 ns
+     - 0.626 ns, 0.617 ns
      - ≤ 1.5 ns
    * -
      - ss
-     - 0.877 ns, 0.865 ns
+     - 0.846 ns, 0.832 ns
      - ≤ 1.5 ns
    * -
      - ff
-     - 0.457 ns, 0.453 ns
+     - 0.459 ns, 0.454 ns
      - ≤ 1.5 ns
    * - ``offset_1v5`` (stretch), 40 samples
      - ss at 1.5 V
-     - mean +0.11 mV, σ 2.32 mV, mean − 3σ −6.85 mV, mean + 3σ +7.08 mV
+     - mean +0.45 mV, σ 3.55 mV, mean − 3σ −10.21 mV, mean + 3σ +11.10 mV
      - within ±9 mV
 
-Before this repair the ``offset`` row read σ 2.37 mV and a mean of −0.71 mV
-(mean − 3σ −7.83 mV) and ``decision_time`` 0.989, 1.271 and 0.759 ns. The σ
-on the extracted cell is now 3 % above the sum of the shares (2.04 mV); a
-40-sample Monte Carlo on the schematic at ss (``signoff sim
-signoff/sar_backend.toml offset --corner ss --schematic --samples 40``, on
-the landing tree) gives −7.30 mV to +7.29 mV, σ 2.43 mV, and 2.66 mV at
-1.5 V, above the extracted cell because the schematic's equaliser pulse is
-too short (see "Recovery and cycle time"). The row passes with 2.6 mV to
-spare. Both faults of the comparator are caught in the same run:
-``half_input_w`` fails the ``offset`` row and ``short_outputs`` fails LVS
-with outp and outn shorted.
+The ``offset`` row passes with 0.31 mV to spare, and that margin rests on
+the row's 40 seeds: over seeds 1 to 120 the same bench gives σ 2.48 mV (see
+"Offset"), which would put mean + 3σ near +7.6 mV, while a latch tail of
+2 × 4 µm, tried on this cell, gave σ 3.20 mV on seeds 1 to 40 and
+mean + 3σ +10.11 mV, against σ 2.69 mV on seeds 41 to 120. The stretch row
+at 1.5 V is missed; ``signoff run`` prints it as a missed stretch row, which
+does not fail the run.
+
+With resistance the extracted cell holds 2,630 resistors (``signoff
+extract`` on a copy of the configuration with ``parasitics = "rc"`` for the
+comparator, run outside the flow), and one offset sample at ss takes 75 s to
+92 s against 9 s to 10 s with capacitance only (``tclsh benches/run.tcl``,
+six samples at a time on six cores). The 120 samples of the two offset rows
+and the ``half_input_w`` fault would take about 80 minutes on two cores, so
+CI keeps ``c``. The same bench at ss on the resistive netlist moves each
+sample by −0.59 mV to +0.39 mV (0.19 mV rms over seeds 1 to 120). Over the
+row's 40 seeds it gives a mean of +0.39 mV, σ 2.89 mV, mean − 3σ −8.27 mV and
+mean + 3σ +9.05 mV, so with its resistance the cell misses the 9 mV row by
+0.05 mV on those seeds; over seeds 1 to 120 it gives σ 2.61 mV and a mean of
++0.17 mV (mean + 3σ +8.00 mV), against σ 2.48 mV and +0.19 mV with
+capacitance only. No check of the project runs the resistive netlist.
+
+Both faults of the comparator are caught in the same run: ``half_input_w``
+fails the ``offset`` row and ``short_outputs`` fails LVS with outp and outn
+shorted.

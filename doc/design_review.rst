@@ -164,10 +164,10 @@ Second review
        which leaves at most 0.037 LSB after 8 ns at ss with the sized gate,
        and ``benches/conversion.sp``, whose carry frames each follow a frame
        of code 63 or 0. On the block's schematic the carry codes are right at
-       ff, and codes 16 and 47 read one code out at tt and ss, because the
+       ff and tt, and codes 16 and 47 read one code out at ss, because the
        schematic's equaliser pulse is too short (L4); the ``carry_codes``
        row stays pending until the block is laid out. ``make loop`` runs the same frames on the
-       extracted cells, where the far-end frame leaves up to 13.3 mV at ss
+       extracted cells, where the far-end frame leaves up to 13.2 mV at ss
        (design review B1).
    * - S2
      - Checkerboard and uniform patterns cannot see a register-file decoder
@@ -271,8 +271,9 @@ ngspice runs (K1 to K5).
      - An nfet equalises the preamplifier outputs for about 0.3 ns after
        clkc falls. The sizing's recovery run asserts the right sign and a
        quarter-LSB settling inside the 0.75 ns window.
-     - *now*: the recovery assertion (0.608 ns at ss, 1.55 ns without the
-       equaliser), ``comparator-13`` to ``comparator-18``. *planned*: the
+     - *now*: the recovery assertion (0.750 ns at ss on the extracted
+       cell in ``sizing/wiring.tcl``, 0.867 ns in the sizing's decks, a
+       listed miss there), ``comparator-13`` to ``comparator-18``. *planned*: the
        ``carry_codes`` row at ss.
    * - K2
      - At each latch reset the lvt pair's gate charge pulls the preamplifier
@@ -282,8 +283,8 @@ ngspice runs (K1 to K5).
      - The sizing checks the lowest preamplifier output during six
        comparisons against the tail node plus Vdsat, and the kickback on
        floating 2.2 pF plates against 1.5 mV.
-     - *now*: kickback of the chosen comparator 0.80 mV at ss and 1.24 mV
-       at ss with 1.5 V in the sizing, 0.99 mV at ss on the extracted cell
+     - *now*: kickback of the chosen comparator 0.81 mV at ss and 1.28 mV
+       at ss with 1.5 V in the sizing, 1.11 mV at ss on the extracted cell
        (``sizing/wiring.tcl``), ``comparator-9`` and ``comparator-10``.
        *planned*: the ``kickback`` row on ``sar_backend``.
    * - K3
@@ -293,19 +294,19 @@ ngspice runs (K1 to K5).
      - Each share is a planted threshold shift's sensitivity times the
        kit's σ, with the cross pair as a fifth row, checked by a
        Monte Carlo.
-     - *now*: shares total 2.043 mV; the ``offset`` row on the extracted
-       comparator, met with σ 2.10 mV and a mean of +0.11 mV (mean − 3σ
-       −6.19 mV). A 40-sample Monte Carlo at ss on the schematic
-       (``signoff sim``) gives σ 2.43 mV, higher because the schematic's
-       equaliser pulse is too short (L4); before the comparator's repair it
-       gave 2.14 mV against shares of 2.062 mV.
+     - *now*: shares total 1.918 mV settled and 2.527 mV after the loop's
+       window; the ``offset`` row on the extracted comparator, met with
+       σ 2.76 mV and a mean of +0.41 mV (mean + 3σ +8.69 mV), and the
+       offset bench over 120 seeds, σ 2.48 mV (2.61 mV with the cell's
+       resistance, run outside CI).
    * - K4
      - The energy stretch row is out of reach: the latch and buffers and
        the preamplifier take about 5 pJ per conversion at tt.
      - moderate (stretch)
      - The row is measured with its breakdown and stays a stretch.
-     - *now*: the sizing reports 4.52 pJ at tt over six comparisons.
-       *planned*: the ``energy`` stretch row on ``sar_backend``.
+     - *now*: the sizing reports 8.31 pJ at tt over six comparisons; the
+       ``energy`` stretch row reads 11.92 pJ at tt on the block's schematic,
+       with vdd and vrefp apart (the back-end chapter).
    * - K5
      - The offset method needs about 90 cycles a sample, about 23 minutes
        of CI on two cores.
@@ -393,8 +394,7 @@ the comparator's threshold depends on the length of its reset (E2).
        ``benches/conversion.sp`` on the schematic, the second computation at
        ff in the back-end chapter, and the pending rows ``gain_error`` and
        ``carry_codes``. On the extracted cells with capacitance only,
-       ``make loop`` gives +1.66 % at tt, +2.77 % at ss and +1.30 % at ff
-       (+1.45 %, +2.45 % and +1.19 % before the comparator's repair).
+       ``make loop`` gives +1.67 % at tt, +2.84 % at ss and +1.30 % at ff.
    * - E2
      - The extracted comparator's threshold moves with the length of its
        reset. One sample at ss read 1.52 mV with 3 ns of reset, 1.81 mV with
@@ -402,10 +402,12 @@ the comparator's threshold depends on the length of its reset (E2).
        offset row is measured with 2 ns of reset, while a conversion resets
        the comparator for about 1 ns (the logic delay and the window).
      - serious
-     - Not fixed yet: to be taken up with the comparator's speed after
-       extraction.
-     - *none*: the offset bench keeps 2 ns of reset. The conversion bench
-       will see the effect on the extracted cells.
+     - Fixed: the offset bench resets for the loop's 0.75 ns window, where
+       the row read −9.26 mV to +9.43 mV; a faster latch reset and pulse and
+       a 12 µm cross pair.
+     - *now*: the ``offset`` row (−7.87 mV to +8.69 mV; −8.27 mV to
+       +9.05 mV on the cell with its resistance, run outside CI) and the
+       sizing's shares after the window.
 
 Conversion loop at review
 -------------------------
@@ -439,9 +441,8 @@ extracted cell.
      - *now*: ``make loop`` in form ``rc``. At ss with res and cap nominal
        code 16 converts to 17 (sixth residue +1.54 mV), and codes 31, 32 and
        47 fail too; at ss with res and cap high codes 16, 31, 32 and 47 fail
-       and the gain error reads −2.17 %, and at tt codes 16 and 47 fail (the
-       comparator before its repair held its equaliser past the window and
-       masked them), all listed misses. *planned*: the
+       and the gain error reads −2.10 %, and at tt codes 16 and 47 fail, all
+       listed misses. *planned*: the
        cdac's repair, and the ``carry_codes`` and ``conversion_time`` rows
        on the block.
    * - L2
@@ -457,9 +458,8 @@ extracted cell.
      - *now*: ``make loop``, which prints the residue at every decision.
        With res and cap nominal at ss the margins of codes 15, 16, 47 and
        48 are −0.13 mV to 0.76 mV with the references merged. At ss with
-       res and cap high codes 15, 16, 47 and 48 fail with capacitance only
-       and the gain error is +2.77 % (+2.45 % before the comparator's
-       repair), both listed misses. *planned*: the
+       res and cap high codes 16 and 47 fail with capacitance only and the
+       gain error is +2.84 %, both listed misses. *planned*: the
        cdac's repair and the ``gain_error`` row on the block.
    * - L3
      - The comparator's decision is mostly a fixed delay, 0.80 ns at 300 mV
@@ -468,14 +468,14 @@ extracted cell.
      - moderate
      - Fixed: the sizing's decks carry the junctions of the generators'
        finger rule and a wiring table per node, and with them the search
-       chooses a 4 × 4 / 0.5 µm latch input pair (``fast``) for the
-       4 × 2 / 1 µm one; the equaliser is drawn as five fingers and the
-       cross pairs get dummies. The extracted decision at 1 mV is 0.63 ns,
-       0.88 ns and 0.46 ns at tt, ss and ff, within 5 % of the sizing's.
+       chooses a 4 × 4 / 0.5 µm latch input pair for the 4 × 2 / 1 µm one;
+       the equaliser is drawn as five fingers and the cross pairs get
+       dummies. The extracted decision at 1 mV is 0.63 ns, 0.85 ns and
+       0.46 ns at tt, ss and ff, within 4 % of the sizing's.
      - *now*: ``tclsh sizing/wiring.tcl`` in ``make check`` (junctions
        equal, wiring within 30 %, decision at ss within 10 % of the
        extracted cell); the ``decision_time`` row; ``make loop``, whose
-       stalled frame takes 10.42 ns at tt and 11.98 ns at ss in form ``c``
+       stalled frame takes 10.47 ns at tt and 11.37 ns at ss in form ``c``
        (the comparator chapter). *planned*: the ``conversion_time`` row on
        the block.
    * - L4
@@ -485,18 +485,17 @@ extracted cell.
        window, so the preamplifier reached a quarter LSB after 1.51 ns and
        the next decision came 1.14 ns after the window.
      - serious
-     - Partly fixed: the chain is sized with that wiring (0.15 µm inverters,
-       a 2 µm NOR pull-down), which gives 0.42 ns at ss and a quarter LSB
-       after 0.86 ns on the extracted cell. Without the wiring, on the
-       schematic, the pulse lasts under 0.1 ns and the decision after a
-       full-scale step takes the wrong sign. Not fixed yet: the pulse
-       generator drawn with its n and p devices joined locally, so that its
-       devices and not its wiring set the pulse, and the da and db coupling
-       (0.80 ns with the logic's wiring removed).
-     - *now*: the recovery check of the sizing and of
-       ``sizing/wiring.tcl`` on the extracted cell, a listed miss in both;
-       the schematic's carry codes at tt and ss in ``signoff/pending``.
-       *planned*: the pulse generator's layout.
+     - Partly fixed: the chain is sized with that wiring (3 / 1.5 µm
+       inverters, a NOR of 12 / 4 µm), which gives 0.28 ns at ss and a
+       quarter LSB at the window's end on the extracted cell. Without the
+       wiring, on the schematic, the pulse lasts under 0.1 ns and the
+       decision after a full-scale step takes the wrong sign. Not fixed yet:
+       the pulse generator drawn with its n and p devices joined locally, so
+       that its devices and not its wiring set the pulse.
+     - *now*: the recovery check of ``sizing/wiring.tcl`` on the extracted
+       cell, and of the sizing's decks, a listed miss there; the schematic's
+       carry codes at ss in ``signoff/pending``. *planned*: the pulse
+       generator's layout.
 
 Review of the block plan
 ------------------------
@@ -526,8 +525,8 @@ are taken up with the loop on the extracted cells.
        decision recorded.
      - *now*: ``make loop``, whose first residue of the code 16 frame shows
        what the code 63 frame leaves: +3.0 mV to +7.9 mV at ss with res and
-       cap nominal, +5.9 mV to +13.3 mV at ss with res and cap high, and
-       under 0.3 mV at tt. *planned*: the cdac's repair.
+       cap nominal, +5.8 mV to +13.2 mV at ss with res and cap high, and
+       under 0.4 mV at tt. *planned*: the cdac's repair.
    * - B2
      - A block signed off with capacitance-only extraction passes
        ``carry_codes`` and ``conversion_time`` at ss while its resistance

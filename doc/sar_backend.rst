@@ -231,7 +231,7 @@ Figures on the schematic
 
 The block's rows run on its schematic, which holds the hand-written netlists
 of the cdac and the comparator and no wiring. The figures below are from
-``signoff run`` in ``.ci/run`` on a fresh clone of commit ec1c7ce, confined to
+``signoff run`` in ``.ci/run`` on a fresh clone of commit 60d315e, confined to
 two cores. The rows themselves stay pending until the block is laid out.
 
 .. list-table::
@@ -244,43 +244,43 @@ two cores. The rows themselves stay pending until the block is laid out.
      - Limit
    * - ``carry_errors``
      - 0
-     - 4 (codes 15, 16, 47, 48 read 16, 17, 46, 47)
+     - 2 (codes 16 and 47 read 17 and 46)
      - 0
      - 0, at tt and ss
    * - ``carry_margin_mv``
-     - 0.61 mV
-     - −6.17 mV
-     - 1.29 mV
+     - 0.52 mV
+     - −6.27 mV
+     - 1.24 mV
      -
    * - ``gain_error_pct``
-     - +3.70 %
-     - +4.09 %
-     - +3.51 %
+     - +3.80 %
+     - +4.35 %
+     - +3.60 %
      - within ±2 %
    * - sampled gain
-     - 1.0140
-     - 1.0144
-     - 1.0145
+     - 1.0143
+     - 1.0153
+     - 1.0148
      -
    * - ``conv_ns``, stalled frame
-     - 10.35 ns
-     - 11.00 ns
-     - 9.60 ns
+     - 9.22 ns
+     - 9.85 ns
+     - 8.69 ns
      - at most 12 ns
    * - slowest frame converted
-     - 8.49 ns
-     - 9.12 ns
-     - 7.93 ns
+     - 7.46 ns
+     - 8.03 ns
+     - 7.04 ns
      -
    * - ``energy_pj`` (vdd, vrefp)
-     - 10.52 pJ (8.65, 1.87)
-     - 9.57 pJ (7.54, 2.03)
-     - 11.71 pJ (9.91, 1.81)
+     - 11.92 pJ (10.04, 1.87)
+     - 10.79 pJ (8.77, 2.02)
+     - 13.37 pJ (11.56, 1.81)
      - at most 1.0 pJ, at tt, stretch
    * - ``kick_mv``
-     - 0.44 mV
-     - 0.60 mV
-     - 0.42 mV
+     - 0.68 mV
+     - 1.09 mV
+     - 0.64 mV
      - at most 2 mV
 
 The gain error is high at every corner because vrefp (0.641 V) is set by the
@@ -290,9 +290,10 @@ and 0 read 62 and 1 at every corner for the same reason, and at ss the carry
 codes fail.
 
 The stalled frame sets ``conv_ns`` at every corner. The mid-scale frame is
-the slowest one converted at every corner, but its residue is the block's own
-offset and resolves well within the time limit, so it stays far below the
-stalled frame, as design review B4 expected. The logic
+the slowest one converted at tt and ff, and at ss the code 16 frame after
+code 63 (8.03 ns, the mid-scale frame 7.90 ns), but the mid-scale residue is
+the block's own offset and resolves well within the time limit, so every
+frame stays far below the stalled frame, as design review B4 expected. The logic
 delay seen by the block is about 10 ps longer than 0.24 ns, because the
 model's bridge sees an output's crossing at the next time step.
 
@@ -614,10 +615,11 @@ With res and cap nominal at ss the runs use other settings than the locked
 corner, so their failures are printed as failures and not read against the
 list.
 
-After the comparator's repair (its chapter, design review L3 and L4) the
-same nine runs give the table below (``make loop LOOP="-jobs 4"``, run
-20261221-164307, on four cores, 5 min in ``c``, 14 min to 16 min in
-``rc_refs_merged`` and 22 min to 24 min in ``rc``).
+The cells of this revision, the comparator with its reset and pulse for the
+loop's window (its chapter, design review L3 and L4), give the table below
+(``make loop LOOP="-jobs 5"`` on a clone of commit 60d315e, run
+20261222-191734, on six cores, 1.5 min in ``c``, 9 min to 10 min in
+``rc_refs_merged`` and 13 min to 16 min in ``rc``, 20 minutes in all).
 
 .. list-table::
    :header-rows: 1
@@ -633,86 +635,86 @@ same nine runs give the table below (``make loop LOOP="-jobs 4"``, run
    * - tt
      - ``c``
      - none
-     - 6.49
-     - 8.16
-     - 10.42
-     - +1.66
-     - 14.42
+     - 6.47
+     - 8.11
+     - 10.47
+     - +1.67
+     - 15.99
    * - tt
      - ``rc``
      - 16, 47
-     - 8.03
-     - 8.26
-     - 10.54
-     - +0.17
-     - 14.16
+     - 8.10
+     - 8.29
+     - 10.13
+     - +0.18
+     - 15.75
    * - tt
      - ``rc_refs_merged``
      - none
-     - 6.28
-     - 8.23
-     - 10.70
-     - +1.64
-     - 14.49
+     - 6.25
+     - 8.15
+     - 10.59
+     - +1.65
+     - 16.05
    * - ss
      - ``c``
-     - 15, 16, 47, 48
-     - −3.89
-     - 9.57
-     - 11.98
-     - +2.77
-     - 12.99
+     - 16, 47
+     - −3.95
+     - 9.11
+     - 11.37
+     - +2.84
+     - 14.32
    * - ss
      - ``rc``
      - 16, 31, 32, 47
-     - −9.28
-     - 9.27
-     - 11.12
-     - −2.17
-     - 12.83
+     - −4.46
+     - 8.93
+     - 10.93
+     - −2.10
+     - 14.17
    * - ss
      - ``rc_refs_merged``
-     - 15, 16, 31, 32, 47, 48
-     - −6.74
-     - 9.25
-     - 11.41
-     - +2.14
-     - 13.03
+     - 16, 31, 32, 47
+     - −6.82
+     - 8.97
+     - 11.01
+     - +2.21
+     - 14.38
    * - ff
      - ``c``
      - none
-     - 7.68
-     - 7.39
-     - 9.27
+     - 7.67
+     - 7.36
+     - 9.26
      - +1.30
-     - 16.16
+     - 18.00
    * - ff
      - ``rc``
      - none
-     - 7.08
-     - 7.41
-     - 9.29
-     - +1.01
-     - 15.75
+     - 7.05
+     - 7.40
+     - 9.43
+     - +1.02
+     - 17.61
    * - ff
      - ``rc_refs_merged``
      - none
-     - 7.34
-     - 7.40
-     - 9.29
-     - +1.39
-     - 16.24
+     - 7.35
+     - 7.35
+     - 9.26
+     - +1.40
+     - 18.07
 
-``conv_ns`` now meets 12 ns at every corner and in every form, so its
-listed misses are gone. The list holds the carry codes at ss as above (in
-``rc`` now 16, 31, 32 and 47), the gain error at ss in ``c`` (+2.77 %),
-``rc`` (−2.17 %) and now ``rc_refs_merged`` (+2.14 %), and two new cases:
-codes 16 after 63 and 47 after 0 at tt in ``rc``, which read 15 and 48 with a
-residue of 8.1 mV at the second decision. They are right in the forms
-without the reference resistance, so the references' settling (L1) leaves
-the top plate moving when the decision is made; before the repair the
-comparator held its equaliser past the window's end and decided on a
-residue further settled. The margin reads the residues up to the first
+``conv_ns`` meets 12 ns at every corner and in every form, 0.63 ns inside
+it at ss in ``c``. The list holds the carry codes 16 after 63 and 47 after 0
+at ss in every form, and 31 after 63 and 32 after 0 at ss in ``rc`` and
+``rc_refs_merged``; codes 15 and 48 now read right in every form. It also
+holds the gain error at ss in ``c`` (+2.84 %), ``rc`` (−2.10 %) and
+``rc_refs_merged`` (+2.21 %), and codes 16 after 63 and 47 after 0 at tt in
+``rc``, which read 15 and 48 with a residue of 8.1 mV on the right side at
+the second decision. They are right in the forms without the reference
+resistance, so the references' settling (L1) leaves the top plate moving
+when the decision is made. The margin reads the residues up to the first
 wrong decision; at tt in ``rc`` that decision's residue lay 8.1 mV on the
 right side and the comparator still took the wrong bit, so the margin is
 positive with two wrong codes.
@@ -723,22 +725,24 @@ not settled by then. At ss with res and cap nominal the step of frame 0 is
 296.9 mV in ``rc`` against 308.9 mV in ``c``, close to the 11.1 mV error that
 design review D2 found on the 16 C0 step alone.
 
-The codes 63 and 0 read 62 and 1 in several frames of the resistive runs at tt
-and of every run at ss with res and cap high. The sixth residue of code 63,
-ideally half an LSB (9.4 mV), is only 1.39 mV in frame 0 at tt in ``c``,
-because the five DAC steps add up to 597.10 mV, 1.4 % more than 31 LSB times
-the sampled gain. The memory of the frame before or the settling of the
-references then moves it across.
+The codes 63 and 0 read 62 and 1 in the resistive runs at tt (in
+``rc_refs_merged`` all but frame 0) and in every run at ss with res and cap
+high. The sixth residue of code 63, ideally half an LSB (9.4 mV), is only
+1.36 mV in frame 0 at tt in ``c``, because the five DAC steps add up to
+597.31 mV, 1.4 % more than 31 LSB times the sampled gain. The memory of the
+frame before or the settling of the references then moves it across.
 
-The energy on the extracted cells at tt in ``c`` is 3.4 pJ above the
-schematic's (13.94 pJ against 10.52 pJ), 2.9 pJ of it from vdd.
+The energy on the extracted cells at tt in ``c`` is 4.1 pJ above the
+schematic's (15.99 pJ against 11.92 pJ), 3.6 pJ of it from vdd.
 
 Residue of the far-end frame
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first residue of the code 16 frame after code 63 less the sampled gain
 times its input (−15.5 LSB) is what remains of the code 63 frame after 8 ns
-of tracking, with any offset that the sampling leaves:
+of tracking, with any offset that the sampling leaves. The tt and ss rows are
+from run 20261222-191734 above, the row with res and cap nominal from run
+20261221-130543 at f4cabb1:
 
 .. list-table::
    :header-rows: 1
@@ -748,13 +752,13 @@ of tracking, with any offset that the sampling leaves:
      - ``rc``
      - ``rc_refs_merged``
    * - tt
-     - −0.29 mV
-     - +0.14 mV
-     - −0.04 mV
+     - −0.34 mV
+     - +0.07 mV
+     - −0.09 mV
    * - ss
-     - +5.86 mV
-     - +13.33 mV
-     - +10.56 mV
+     - +5.79 mV
+     - +13.20 mV
+     - +10.47 mV
    * - ss, res and cap nominal
      - +3.02 mV
      - +7.86 mV

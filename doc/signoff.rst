@@ -167,64 +167,56 @@ CDAC's landing (39 min 15 s) and single runs of the new benches on one core.
      - Measured
    * - ``make``: sizing, its netlist check and the layouts
      - 5
-     - 3.7
+     - 2.3
    * - project tests (``tests/all.tcl``), of which the SAR model, the
        back-end benches on ideal blocks and the loop's tests
      - 10, of which 2
-     - 4.4, of which 1.5
+     - 2.1, of which 0.8
    * - ``sizing/compare.tcl``, layout check, capacitance, top-plate and
        comparator wiring comparisons
      - 3
-     - 6.2
+     - 2.4
    * - ``signoff run``: lock, DRC, LVS and extraction
      - 3
-     - 0.8
+     - 0.3
    * - ``signoff run``: offset rows, 80 samples at ss
      - 8
-     - 8.6
+     - 3.5
    * - ``signoff run``: decision and linearity rows
      - 1
-     - 0.1
+     - under 0.1
    * - ``signoff run``: conversion bench, tt, ss and ff
      - 6
-     - 4.6
+     - 1.6
    * - ``signoff run``: kickback bench, tt, ss and ff
      - 1
-     - 0.6
+     - 0.2
    * - ``signoff run``: faults, of which ``half_input_w`` with 40 offset
        samples
      - 8
-     - 9.0
+     - 3.8
    * - total
      - 45
-     - 37.2
+     - 16.2
 
-The measured column is from ``.ci/run`` on a fresh clone of commit 65519b2
+The measured column is from ``.ci/run`` on a fresh clone of commit 60d315e
 with an empty HOME and CI=true, under ``taskset -c 0,1``, which took
-37 min 10 s while nothing else ran on those two cores. Each line's time comes
-from the time stamps of the run's output. The rows of ``signoff run`` share
-their 13.8 minutes by the time their ngspice runs took (1,014 s for the 80
-offset samples, 12.7 s a sample, 547 s for the three conversion runs and
-66 s for the kickback transients). The comparisons run over their budget
-because ``sizing/top_plate.tcl`` alone takes 3.1 minutes and
-``sizing/wiring.tcl`` 1.0 minute.
+16 min 11 s while offset samples outside CI ran on the other six cores. Each
+line's time comes from time stamps put on the run's output lines. The rows
+of ``signoff run`` share the 5.4 minutes from the end of the extraction to
+the start of the faults by the time their ngspice runs took (424 s for the
+80 offset samples, 5.3 s a sample, 193 s for the three conversion runs and
+29 s for the kickback transients). Of the comparisons, ``sizing/top_plate.tcl``
+takes 1.0 minute and ``sizing/wiring.tcl`` 0.4 minutes.
 
-Against the run of 76f29db (31 min 18 s) the offset samples take 12.7 s
-instead of 10.0 s, the conversion runs on the block's schematic 182 s
-instead of 110 s each, and the faults, whose ``half_input_w`` runs 40 more
-offset samples, 9.0 minutes instead of 6.2. The comparator's latch input
-pair, equaliser and delay chain changed in between (the comparator
-chapter); which of them slows the simulation was not looked for. One
-offset sample on the extracted comparator run with ``benches/run.tcl`` on
-one quiet core takes 18.7 s now against 19.8 s before the change. The machine's speed varies
-with its load. The same CI took 36 min 49 s on ec1c7ce and 43 min 39 s on
-5f75637 with no other job of the project running, and 43 min 36 s on
-7a59342 while six ``make loop`` runs shared the other six cores, with the
+The machine's speed varies. ``.ci/run`` on a fresh clone of the same commit
+took 37 min 02 s on the machine of an earlier session while ``make loop``
+shared its other cores, and 17 min 12 s here in the same conditions, with the
 same figures each time. ``make loop`` itself is not part of CI.
 
 For this budget the offset bench ramps over ±0.5 mV around the bisection
 result instead of ±1 mV. On 40 samples at 1.62 V and at 1.5 V it gave the
-same offsets as before at about 60 % of the time a sample (15.6 s against
-25.4 s on average, on a shared machine), and in the run above a sample took
-12.7 s, with a clock period of 4 ns then. The period is now 2.73 ns, the window of the SAR model and a 1.96 ns high phase (see the comparator chapter). The conversion bench runs the block's schematic with a largest time step
-of 20 ps, about three minutes a corner on one core.
+same offsets as a ramp over ±1 mV at about 60 % of the time a sample (15.6 s
+against 25.4 s on average, on a shared machine). The conversion bench runs
+the block's schematic with a largest time step of 20 ps, about a minute a
+corner on one core in the run above.

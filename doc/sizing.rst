@@ -58,7 +58,10 @@ systematic offset below 0.5 mV. The input pair is sized by hand to a share of
 PMOS and NMOS cross pairs) are not referred by gm ratios, which were wrong in
 both directions (finding K3). Their shares are measured by planted threshold
 shifts in the comparator's own sizing, described in the comparator chapter,
-and the total of all five shares is the sizing's offset check.
+and the total of all five shares is the sizing's offset check. The shares
+are measured twice, with the preamplifier settled and after a reset of the
+loop's 0.75 ns window; the total after the window misses 2.1 mV and is a
+listed miss of the sizing.
 
 Preamplifier
 ------------
@@ -250,11 +253,13 @@ gives the same values.
      - gain 2.34, gm2 0.440 mS, τ 0.216 ns, tail 97.8 µA (mirrored as
        100 µA)
    * - offset σ: pair, loads, latch, PMOS cross pair, NMOS cross pair
-     - 1.492, 0.411, 0.981, 0.882, 0.186 mV (measured shares)
+     - 1.492, 0.406, 0.941, 0.597, 0.209 mV settled; 1.490, 0.489, 1.651,
+       1.031, 0.372 mV after the loop's window (measured shares)
    * - offset σ total
-     - 2.043 mV (largest: input pair)
+     - 1.918 mV settled (largest: input pair), 2.527 mV after the window
+       (largest: latch input pair)
    * - comparator
-     - candidate ``fast``, see the comparator chapter
+     - candidate ``window``, see the comparator chapter
    * - unit capacitor
      - 8.50 µm square, 149.65 fF, 32·C0 = 4.789 pF
    * - Cp per side
