@@ -1137,9 +1137,12 @@ With resistance the extracted cell holds 2,630 resistors (``signoff
 extract`` on a copy of the configuration with ``parasitics = "rc"`` for the
 comparator, run outside the flow), and one offset sample at ss takes 75 s to
 92 s against 9 s to 10 s with capacitance only (``tclsh benches/run.tcl``,
-six samples at a time on six cores). The 120 samples of the two offset rows
-and the ``half_input_w`` fault would take about 80 minutes on two cores, so
-CI keeps ``c``. The same bench at ss on the resistive netlist moves each
+six samples at a time on six cores), about 8.5 times as long. At that ratio
+the 120 samples of the two offset rows and the ``half_input_w`` fault, 5.3 s
+each in the CI run of the time table (the sign-off chapter), would take about
+45 minutes on two cores instead of about 5, which would bring CI to about
+57 minutes on this machine and well past the hour on a machine half as
+fast, so CI keeps ``c``. The same bench at ss on the resistive netlist moves each
 sample by −0.59 mV to +0.39 mV (0.19 mV rms over seeds 1 to 120). Over the
 row's 40 seeds it gives a mean of +0.39 mV, σ 2.89 mV, mean − 3σ −8.27 mV and
 mean + 3σ +9.05 mV, so with its resistance the cell misses the 9 mV row by
