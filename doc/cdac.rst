@@ -9,31 +9,60 @@ DAC move, and the groups are switched by the split-capacitor rule of
 "Design of a hybrid SAR-cyclic ADC with gain-error calibration" (section
 II.D), which keeps the top-plate common mode at the input common mode.
 
+The last column gives the drive under which the chapter's figures and the
+back end's conversion figures hold, and the load that each input presents in
+the extraction of the CI run on 05a2d9c: the gates that the pin drives and
+its wiring, the capacitance of the pin's net to every other net.
+
 .. list-table::
    :header-rows: 1
+   :widths: 14 8 30 48
 
    * - Port
      - Direction
      - Description
+     - Drive and load
    * - vinp, vinn
      - in
      - differential input, sampled on topp and topn
+     - ideal sources in every bench, and in the back end's, sample high
+       for 8 ns after each step of the input; each loads its source with
+       its top plate (32 C0, 4.79 pF, and the plate's parasitic) through
+       the sampling gate, and with 15.6 fF of wiring. Through 100 Ω per
+       input the plates settle less in the 8 ns, and more codes of the
+       back end read wrong at tt and ss
    * - sample
      - in
      - high during sampling; the complement is made inside, once per side
+     - 20 ps edges in the back end's benches; loads with one inverter per
+       side (nfet 2 µm, pfet 4 µm, L 0.15 µm) and 99 fF of wiring
    * - ctlp[4:0], ctln[4:0]
      - in
      - decision of step 5 − k, held to the end of the frame; all low while
        sample is high
+     - 50 ps edges in the sizing's settling decks, the SAR model's 20 ps
+       ramps in the back end's benches. Each of ctlp[4:1] and ctln[4:1]
+       loads with two driver inverters (nfet 2.5 µm, pfet 5 µm,
+       L 0.15 µm) and 51 fF to 63 fF of wiring, ctlp[0] and ctln[0] with
+       one inverter and 4.2 fF. From standard cells, whose edges into this
+       load are slower, the DAC settles less in the window and more codes
+       of the back end read wrong at tt and ss
    * - topp, topn
      - out
      - top plates, to the comparator inputs
+     - in the back end, the comparator's input pair (eight nfet fingers of
+       5.35 µm, L 0.35 µm, per plate) and 12.5 fF of its wiring
    * - vrefp, vrefn
      - in
      - DAC references, vrefp 0.641 V for 1.2 Vpp with vrefn at vss
+     - ideal sources; each feeds 72 switch fingers (nfet 5 µm) and 233 fF
+       (vrefp) or 252 fF (vrefn) of wiring. A source resistance adds to
+       that of the references' wiring, which already leaves the 16 C0 step
+       unsettled in the window (see "Sizes")
    * - vdd, vss
      - supply
      -
+     - ideal sources
 
 Circuit
 -------

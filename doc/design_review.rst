@@ -165,7 +165,8 @@ Second review
        and ``benches/conversion.sp``, whose carry frames each follow a frame
        of code 63 or 0. On the block's schematic the carry codes are right at
        ff and tt, and codes 16 and 47 read one code out at ss, because the
-       schematic's equaliser pulse is too short (L4); the ``carry_codes``
+       conversion gain and the far-end frame's memory move their sixth
+       residue 4.07 mV past the threshold (L2, B1); the ``carry_codes``
        row stays pending until the block is laid out. ``make loop`` runs the same frames on the
        extracted cells, where the far-end frame leaves up to 13.2 mV at ss
        (design review B1).
@@ -493,16 +494,16 @@ extracted cell.
        the pulse generator drawn with its n and p devices joined locally, so
        that its devices and not its wiring set the pulse.
      - *now*: the recovery check of ``sizing/wiring.tcl`` on the extracted
-       cell, and of the sizing's decks, a listed miss there; the schematic's
-       carry codes at ss in ``signoff/pending``. *planned*: the pulse
-       generator's layout.
+       cell, and of the sizing's decks, a listed miss there. *planned*: the
+       pulse generator's layout.
 
 Review of the block plan
 ------------------------
 
 A review of the plan for the conversion loop, its repairs and the block's
 layout found B1 to B5. B3 to B5 concern the benches of the loop. B1 and B2
-are taken up with the loop on the extracted cells.
+are taken up with the loop on the extracted cells. B6 came from a later
+reading of the loop's figures.
 
 .. list-table::
    :header-rows: 1
@@ -576,3 +577,11 @@ are taken up with the loop on the extracted cells.
        another code 0 frame, and the second computation is made at ff.
      - *now*: ``gain_error_pct`` of ``benches/conversion.sp`` (frames 0 and
        7) and the second computation at ff in the back-end chapter.
+   * - B6
+     - The figures assume ideal inputs and references and 20 ps edges; the
+       extracted cells fail with standard-cell drive, source resistance or
+       a 150 mV kickback residue.
+     - serious
+     - Not fixed yet.
+     - *now*: the port tables; pending ``kickback``, ``carry_codes`` and
+       crossing rows.

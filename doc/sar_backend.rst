@@ -8,38 +8,68 @@ digital model, ``benches/sar_logic.spice``, which reads outp and outn and
 drives clkc and the ten controls. The block is not laid out yet, so its rows
 run on its schematic, ``netlist/sar_backend.spice``.
 
+The last column gives the drive under which the chapter's figures hold, and
+the load that each input presents in the extracted cells of the CI run on
+05a2d9c: the gates that the pin drives and its wiring, the capacitance of the
+pin's net to every other net.
+
 .. list-table::
    :header-rows: 1
+   :widths: 14 8 30 48
 
    * - Port
      - Direction
      - Description
+     - Drive and load
    * - vinp, vinn
      - in
      - differential input, sampled on the top plates while sample is high
+     - ideal sources, stepped in 0.1 ns as sampling starts; each loads its
+       source with its top plate (32 C0, 4.79 pF, and the plate's
+       parasitic) through the sampling gate, and with 15.6 fF of wiring.
+       Through 100 Ω per input the plates settle less in the 8 ns of
+       sampling, and more codes read wrong at tt and ss
    * - sample
      - in
      - high during sampling; the complement is made inside
+     - 20 ps edges, high for the first 8 ns of each 20 ns frame; loads with
+       one inverter per side (nfet 2 µm, pfet 4 µm, L 0.15 µm) and 99 fF
+       of wiring
    * - clkc
      - in
      - comparator clock from the SAR logic, high to compare
+     - the SAR model's 20 ps ramps; loads with nfet gates of 8.5 µm and
+       pfet gates of 21 µm in all, at L 0.15 µm, and 20.1 fF of wiring
    * - ctlp[4:0], ctln[4:0]
      - in
      - decision of step 5 − k, held to the end of the frame: ctlp[k] high
        means the vinp side was higher
+     - the SAR model's 20 ps ramps; the cdac's sizing assumes 50 ps. Each
+       of ctlp[4:1] and ctln[4:1] loads with two driver inverters (nfet
+       2.5 µm, pfet 5 µm, L 0.15 µm) and 51 fF to 63 fF of wiring,
+       ctlp[0] and ctln[0] with one inverter and 4.2 fF. From standard
+       cells, whose edges into this load are slower, the DAC settles less
+       in the window and more codes read wrong at tt and ss
    * - outp, outn
      - out
      - buffered comparator decisions, both low during reset, outp high when
        the vinp side is higher
+     - 10 fF on each
    * - vrefp, vrefn
      - in
      - DAC references, vrefp 0.641 V and vrefn at vss for 1.2 Vpp
+     - ideal sources; each feeds 72 switch fingers (nfet 5 µm) and
+       233 fF (vrefp) or 252 fF (vrefn) of wiring. A source resistance adds
+       to that of the references' wiring, which already leaves the 16 C0
+       step unsettled in the window (form ``rc`` below)
    * - ibias
      - in
      - bias current, 10 µA drawn out of the pin
+     - an ideal 10 µA sink
    * - vdd, vss
      - supply
      -
+     - ideal sources
 
 A code is read as 32·b5 + 16·b4 + … + b0, where b5 is the first decision and
 a bit is 1 when the vinp side was higher. Code c covers the differential
@@ -226,6 +256,13 @@ the sampling gates are open when the held values are read, 10 ps before it.
 from there to one logic delay and one window after the sixth decision, where
 a seventh clkc would rise (design review R6).
 
+The bench's figures are for a residue of ±0.5 mV, the smallest of a
+conversion, held through the six comparisons. The first decisions of a
+conversion see residues of hundreds of millivolts. With a residue of 150 mV
+held through the six decisions, the extracted cdac with its resistance and
+the extracted comparator exceed the 2 mV row at ff (1.98 V, −40 °C, res and
+cap low), so the row fails on the cells for the residues of a conversion.
+
 Figures on the schematic
 ------------------------
 
@@ -286,8 +323,22 @@ two cores. The rows themselves stay pending until the block is laid out.
 The gain error is high at every corner because vrefp (0.641 V) is set by the
 sizing for the top-plate capacitance of the laid-out block, which includes
 about 100 fF of wiring per side that the schematic does not have. Codes 63
-and 0 read 62 and 1 at every corner for the same reason, and at ss the carry
-codes fail.
+and 0 read 62 and 1 at every corner for the same reason.
+
+At ss codes 16 and 47 read one code out as well. In the code 16 frame the five
+DAC steps exceed 15 LSB times the sampled gain by 9.3 mV, nearly the half LSB
+(9.5 mV) that the sixth residue should keep, and the first residue holds
+4.3 mV of the code 63 frame before it, so the sixth residue lies 4.07 mV on the
+wrong side. The code 47 frame is its mirror. At tt and ff the first residue
+holds under 0.4 mV of the frame before, and the sixth residue of code 16 stays
+on the right side, by 1.30 mV at tt and 1.95 mV at ff. At ss the second
+residue of codes 15 and 48 lies 6.27 mV on the wrong side (the carry margin),
+yet the comparator takes the right bit, which repeats its first decision on a
+residue of about 310 mV the other way: its threshold has moved by at least
+6.27 mV towards that decision, as the steering that the schematic's short
+equaliser pulse leaves would move it (design review L4). These residues are
+the frame lines of the runs in ``.ci/run`` on a fresh clone of 05a2d9c, whose
+figures equal those above.
 
 The stalled frame sets ``conv_ns`` at every corner. The mid-scale frame is
 the slowest one converted at tt and ff, and at ss the code 16 frame after
