@@ -329,14 +329,15 @@ listed today. The recovery in the decks misses the window at ss, while the
 extracted cell meets it (see "Recovery and cycle time"). The offset total
 after the window is above 2.1 mV for every candidate (see "Offset").
 
-The table below is from ``make candidates`` on the landing tree, 22 minutes
+The table below is from ``make candidates`` on the landing tree, 7 minutes
 on eight cores, with the junctions and wiring in every deck. Every stage ran
 for every candidate. Overdrive and margin are the least at tt, ss and ff.
 Recovery is the time to a quarter LSB times the gain after the residue step
 at ss. The decision at 1 mV is the slowest of tt, ss and ff; "wrong or none"
 is the bench's 99 ns. The kickback is the largest over tt, ss, ff and ss at
 1.5 V. The offset σ is the total of the shares, settled and after the
-window. Energy is over six comparisons at tt, from vdd including the bias.
+window; it is undecided where a bisection ran to the end of its ±30 mV range,
+which fails the offset and systematic assertions. Energy is over six comparisons at tt, from vdd including the bias.
 The last column names the failed assertions that are not listed.
 
 .. list-table::
@@ -366,7 +367,7 @@ The last column names the failed assertions that are not listed.
      - 1.963 ns
      - wrong or none (tt)
      - 0.19 mV (ss)
-     - 95.50 mV
+     - undecided
      - 3.03 mV
      - 5.24 pJ
      - overdrive, recovery sign, decision, offset, systematic
@@ -408,7 +409,7 @@ The last column names the failed assertions that are not listed.
      - 2.269 ns
      - 1.596 ns (ss)
      - 0.43 mV (ss, 1.5 V)
-     - 102.09 mV
+     - undecided
      - 4.06 mV
      - 6.21 pJ
      - recovery sign, decision, offset, systematic
@@ -422,7 +423,7 @@ The last column names the failed assertions that are not listed.
      - 0.867 ns
      - 1.596 ns (ss)
      - 0.43 mV (ss, 1.5 V)
-     - 102.10 mV
+     - undecided
      - 3.11 mV
      - 6.34 pJ
      - cycles, decision, offset, systematic
@@ -436,10 +437,10 @@ The last column names the failed assertions that are not listed.
      - 1.989 ns
      - 1.800 ns (ss)
      - 0.27 mV (ss)
-     - 0.00 mV
+     - undecided
      - 3.40 mV
      - 6.19 pJ
-     - recovery sign, decision, systematic
+     - recovery sign, decision, offset, systematic
    * - ``matched``
      - pfet_01v8_lvt 4 × 2 / 1, cross pair 6 µm
      - 4 × 1.25 / 2
@@ -532,7 +533,9 @@ without the equaliser fail the recovery's sign and the offset budget
 (``long`` to ``large``) decide in 1.21 ns to 1.80 ns at ss with the wiring,
 so they miss the decision assertion or six cycles take more than 12 ns, and
 their systematic offsets show bisections that read decisions still carrying
-the previous one. ``narrow`` (4 × 3 / 0.5 µm) misses the settled offset
+the previous one. The settled bisection without a plant walks to the end
+of its range for ``first`` (+30 mV) and for ``long``, ``equalised`` and
+``wide`` (−30 mV). ``narrow`` (4 × 3 / 0.5 µm) misses the settled offset
 budget. ``fast`` and ``window`` share the 4 × 4 / 0.5 µm latch input pair
 and meet every assertion that is not listed. ``window`` comes first in the
 list because of the offset after the window, 2.53 mV against 2.74 mV: its

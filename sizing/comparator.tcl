@@ -213,6 +213,9 @@ proc size::check_cycles {decision window logic cycles frame} {
 }
 
 proc size::check_systematic {offset limit} {
+    if {![string is double -strict $offset]} {
+        fail "systematic offset is not a number ($offset)"
+    }
     if {abs($offset) >= $limit} {
         fail [format "systematic offset %.3f mV is not below %.3f mV" [expr {$offset * 1e3}] [expr {$limit * 1e3}]]
     }
@@ -369,6 +372,20 @@ proc size::need {figures key what} {
         fail "$what printed no $key"
     }
     return [dict get $figures $key]
+}
+
+# the offset in volts that one bisection of comparator_offset.sp read, or,
+# where it is none, the reason: a reading within the last step of either end
+# of the range means that the switching point lay outside the range or that
+# the comparator never decided, and the bisection walked to the end
+proc size::bisected {figures range steps what} {
+    set offset [expr {1e-3 * [need $figures offset_mv $what]}]
+    set resolution [expr {2.0 * $range / 2 ** $steps}]
+    if {abs($offset) > $range - $resolution} {
+        return [format "undecided: %s read %.3f mV, at the end of its range of +-%g mV" \
+            $what [expr {$offset * 1e3}] [expr {$range * 1e3}]]
+    }
+    return $offset
 }
 
 # evaluation of one candidate
@@ -607,13 +624,24 @@ proc size::evaluate_candidate {candidate context all} {
     set sigmas [group_sigmas [dict get $context facts] $sizes [dict get $context pair]]
     dict set result sigmas $sigmas
     foreach {clocking prefix} {settled {} window window_} {
-        set base [expr {1e-3 * [need [dict get $offsets comparator_${name}_${clocking}_base] offset_mv "offset at ss"]}]
+        set base [bisected [dict get $offsets comparator_${name}_${clocking}_base] $offset_range $offset_steps \
+            "the $clocking offset at ss"]
         set shares [dict create]
         dict for {group devices} $groups {
-            set planted [expr {1e-3 * [need [dict get $offsets comparator_${name}_${clocking}_$group] offset_mv "offset at ss"]}]
-            set sensitivity [expr {abs($planted - $base) / $plant}]
+            set planted [bisected [dict get $offsets comparator_${name}_${clocking}_$group] $offset_range $offset_steps \
+                "the $clocking offset at ss with the $group plant"]
+            if {![string is double -strict $base]} {
+                set sensitivity $base
+                set share $base
+            } elseif {![string is double -strict $planted]} {
+                set sensitivity $planted
+                set share $planted
+            } else {
+                set sensitivity [expr {abs($planted - $base) / $plant}]
+                set share [expr {$sensitivity * [dict get $sigmas $group]}]
+            }
             dict set result ${prefix}sensitivity $group $sensitivity
-            dict set shares $group [expr {$sensitivity * [dict get $sigmas $group]}]
+            dict set shares $group $share
         }
         dict set result ${prefix}systematic $base
         dict set result ${prefix}shares $shares
@@ -788,9 +816,13 @@ proc size::candidate_row {evaluation} {
         if {![dict exists $evaluation $table]} continue
         set sum 0.0
         foreach share [dict values [dict get $evaluation $table]] {
+            if {![string is double -strict $share]} {
+                set sum undecided
+                break
+            }
             set sum [expr {$sum + $share * $share}]
         }
-        dict set row $key [expr {sqrt($sum)}]
+        dict set row $key [expr {$sum eq "undecided" ? $sum : sqrt($sum)}]
     }
     dict set row failures [dict get $evaluation failures]
     dict set row listed [expr {[dict exists $evaluation listed] ? [dict get $evaluation listed] : {}}]

@@ -224,6 +224,28 @@ test comparator-45 {the window's offset total is listed, the settled one still s
     list $passed [dict keys [dict get $result failures]] [dict keys [dict get $result listed]]
 } {0 offset window_offset}
 
+# readings of the offset bisection, over +-30 mV in 12 steps (14.6 uV a step)
+
+test comparator-46 {a reading just inside the last step of either end of the range is an offset} {
+    list [size::bisected {offset_mv 29.985} 30e-3 12 base] [size::bisected {offset_mv -29.985} 30e-3 12 base]
+} {0.029985 -0.029985}
+
+test comparator-47 {a reading just past it, or at the end the bisection walks to, is undecided} {
+    list [size::bisected {offset_mv 29.986} 30e-3 12 base] [size::bisected {offset_mv -29.986} 30e-3 12 base] \
+        [size::bisected {offset_mv -29.9927} 30e-3 12 base]
+} {{undecided: base read 29.986 mV, at the end of its range of +-30 mV} {undecided: base read -29.986 mV, at the end of its range of +-30 mV} {undecided: base read -29.993 mV, at the end of its range of +-30 mV}}
+
+test comparator-48 {a missing or garbled reading fails} {
+    list [sizing_error {size::bisected {gain 3.4} 30e-3 12 base}] \
+        [expr {[sizing_error {size::bisected {offset_mv none} 30e-3 12 base}] ne "no error"}]
+} {{base printed no offset_mv} 1}
+
+test comparator-49 {an undecided share fails the budget and an undecided base the systematic offset} {
+    set undecided "undecided: base read 29.993 mV, at the end of its range of +-30 mV"
+    list [sizing_error [list size::check_offset [list pair 1.5e-3 latch $undecided] 2.1e-3]] \
+        [sizing_error [list size::check_systematic $undecided 0.5e-3]]
+} {{offset contributor latch is not a sigma (undecided: base read 29.993 mV, at the end of its range of +-30 mV)} {systematic offset is not a number (undecided: base read 29.993 mV, at the end of its range of +-30 mV)}}
+
 test comparator-29 {a device under no rule fails} {
     sizing_error {size::check_sized "xspare a b c d sky130_fd_pr__nfet_01v8 w=1 l=1" [size::comparator_rules $sizes] test.spice}
 } {test.spice: xspare falls under 0 sizing rules}
