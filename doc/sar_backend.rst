@@ -327,9 +327,9 @@ and 0 read 62 and 1 at every corner for the same reason.
 
 At ss codes 16 and 47 read one code out as well. In the code 16 frame the five
 DAC steps exceed 15 LSB times the sampled gain by 9.3 mV, nearly the half LSB
-(9.5 mV) that the sixth residue should keep, and the first residue holds
-4.3 mV of the code 63 frame before it, so the sixth residue lies 4.07 mV on the
-wrong side. The code 47 frame is its mirror. At tt and ff the first residue
+times that gain (9.5 mV) that the sixth residue should keep, and the first
+residue holds 4.3 mV of the code 63 frame before it, so the sixth residue
+lies 4.07 mV on the wrong side. The code 47 frame is its mirror. At tt and ff the first residue
 holds under 0.4 mV of the frame before, and the sixth residue of code 16 stays
 on the right side, by 1.30 mV at tt and 1.95 mV at ff. At ss the second
 residue of codes 15 and 48 lies 6.27 mV on the wrong side (the carry margin),
